@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and arithmetic, with no simulation, by reviewers who
+had only the requirements and the plan. Each finding below names the case that failed, how
+bad it was, what changed in the design, and the testbench or run that covers it now. A run
+marked "not built yet" stands in signoff/pending until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A NAND input gate makes node 0 follow the falling clock edge, so t24 samples the
+       next count and the ref and high codes come out 32 LSB long. The line rests high in
+       power-down.
+     - breaks exact pulses
+     - The input gate is AND(clk, line_en), so node 0 rises 1 to 3 ns after clk and the
+       line rests low. The window logic is timed against that phase.
+     - pulses_typ and pulses (codes with fine parts 0 and 31). The logic testbench's
+       window checks and the flow's t8 and t24 clocks are not built yet.
+   * - 2
+     - In power-down vctrl = vdd keeps the degenerated leg at full current and the pulls
+       force the bias diodes on, 0.1 to 1 mA.
+     - breaks the sleep current
+     - bias_en opens series switches in the degenerated leg and both diode legs before the
+       pulls act, so the pulls drive bare gates.
+     - sleep at 85 C at every corner
+   * - 3
+     - With the clock running in power-down, the clocked flops draw over 1 uA, hidden from
+       a testbench that runs the logic in d_cosim.
+     - breaks the sleep current, unseen
+     - A kit clock-gate latch (sky130_fd_sc_hd__dlclkp_1) stops the logic clock while pd
+       is high and reopens only while clk is low.
+     - sleep, with the clock gate on transistors. The sleep run with the logic's
+       gate-level netlist is not built yet.
+   * - 4
+     - The detector keeps its state through power-down, so dn can be latched at entry, and
+       a detector that powers up armed pins vctrl at vdd.
+     - breaks sleep and wake
+     - pfd_en low clears every detector flop asynchronously and holds up and dn low. pfd_en
+       rises at least two cycles after line_en.
+     - sleep entered while node 0 is high, and wake started from the worst detector state
+       (armed, dn high)
+   * - 5
+     - A clock gap with pd low leaves dn set, so the line grows past two periods and settles
+       there.
+     - breaks lock to one period outside the rows
+     - The detector raises slip on a second ref edge while up is set, which clamps vctrl and
+       clears the detector for one cycle.
+     - clock-gap relock run, not built yet
+   * - 6
+     - vbn and vbp poles of 8 to 18 ns inside a loop of gain 0.5 overshoot by 1.2 to 5 LSB
+       at ff_cold.
+     - breaks loop stability
+     - Loop gain 0.05 to 0.2 per cycle at every corner, bias time constants under 10 ns.
+     - wake (overshoot_lsb) at every corner
+   * - 7
+     - A switch between the pump source and vctrl shares charge with a floating node every
+       cycle, about 0.2 LSB of static error at ss_hot.
+     - uses most of the lock window
+     - Switches sit between each source and its rail, sources have L of 0.5 um or more, fb
+       carries a dummy of the arming flop's clock load.
+     - wake (lock_error_lsb) at every corner. The pump matching testbench at ss_hot is not
+       built yet.
+   * - 8
+     - A 200 to 400 ps reset path cannot hold over the corners, and long reset with
+       mismatched legs costs static error.
+     - costs margin
+     - Reset path about 250 ps at tt, 150 ps or more at ff_cold, 600 ps or less at ss_hot,
+       up and dn within 10 % at ss_hot.
+     - pfd_pump block testbench (reset_ps, mismatch_pct). The pump matching row at ss_hot
+       is not built yet.
+   * - 9
+     - The corner pulses testbench loses its trimmed vctrl when the wake sequence clamps
+       vctrl.
+     - breaks exact pulses at corners
+     - The clamp follows pd and rstb, not bias_en. The pulses testbench pulses rstb, then
+       presets vctrl to the trimmed value until just before pfd_en rises.
+     - pulses at every corner (vctrl_trim beside vctrl_ref_frame)
+   * - 10
+     - About 900 BSIM4 devices at 1.5 to 5 s per clock cycle make a 640-cycle pulses run
+       take up to 53 minutes, and CI several CPU-hours.
+     - breaks the CI time aim
+     - Frames start at the first frame boundary after the run begins, ordered ref, high,
+       low, ending at the low frame's fall. Seconds per cycle are measured and recorded.
+     - CI wall time and seconds per cycle in the README
+   * - 11
+     - The locked budget left out the logic and the crowbar current of 66 tap buffers fed
+       by slow starved edges.
+     - costs all margin on the locked current
+     - Tap buffers limit their crowbar current. Budget 200 uA on transistors plus 40 uA of
+       logic current from the flow.
+     - pulses_typ (supply_ma)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A long logic reset while awake leaves vctrl floating. It leaks low, the line
+       restarts longer than one period, and the loop settles at two periods.
+     - breaks lock to one period
+     - vctrl is clamped to vdd while pd is high or rstb is low (hold = pd or not rstb), so
+       every reset restarts the line at its minimum delay. The pulses testbench presets
+       vctrl after rstb is released.
+     - reset testbench: first line delay after a logic reset from lock, every corner
+   * - 2
+     - A long clock gap drags the bias current down by more than a hundred, so the lead
+       dummy cannot follow the clock when it returns, ref never rises and slip never fires.
+     - loop stuck until the next power-down
+     - The enabled bias keeps a minimum current that passes the clock at vctrl = 0 at every
+       corner, with the 1.3 T range kept at ff_cold.
+     - line_bias block testbench (delay at vctrl = 0). The relock run with a 10 us gap is
+       not built yet.
+   * - 3
+     - supply_ma covers the transistors only, so the locked current row can pass while the
+       logic's current takes the total over 0.25 mA.
+     - hides a miss of the locked current
+     - The logic's active current from the routed netlist at typical is to be added to
+       supply_ma before it is printed.
+     - not built yet, because the flow does not exist yet

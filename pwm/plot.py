@@ -1,0 +1,41 @@
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from pwm import figures  # noqa: E402
+from pwm.waves import WaveError, crossings, read_wrdata  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m pwm.plot WAKE_DATA PNG", file=sys.stderr)
+        return 2
+    try:
+        waves = read_wrdata(argv[1])
+        time, pd, node0, node32, vctrl, _ = waves.values()
+        vdd = float(max(pd))
+        release = float(crossings(time, pd, vdd / 2, rising=False)[0])
+        start, delay = figures.line_delays(crossings(time, node0, vdd / 2), crossings(time, node32, vdd / 2))
+    except (OSError, WaveError, ValueError, IndexError) as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 1
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    upper.plot((time - release) / figures.PERIOD, vctrl)
+    upper.set_ylabel("vctrl (V)")
+    lower.plot((start - release) / figures.PERIOD, (delay - figures.PERIOD) / figures.LSB, ".", markersize=3)
+    lower.axhline(0.25, color="grey", linewidth=0.8)
+    lower.axhline(-0.25, color="grey", linewidth=0.8)
+    lower.set_ylim(-2, 2)
+    lower.set_ylabel("line delay - T (LSB)")
+    lower.set_xlabel("clock cycles after pd release")
+    upper.set_title("Wake from power-down, schematic, tt 1.8 V 27 C (signoff sim wake)")
+    figure.tight_layout()
+    figure.savefig(argv[2], dpi=80)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

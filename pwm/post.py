@@ -1,0 +1,96 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pwm import figures
+from pwm.waves import WaveError, crossings, mean_between, read_wrdata
+
+PERIOD = figures.PERIOD
+
+
+def load(name, columns):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    waves = read_wrdata(folder / f"{name}.txt")
+    names = list(waves)
+    if len(names) != len(columns) + 1:
+        raise WaveError(f"{name}.txt has {names}, expected time and {columns}")
+    return waves[names[0]], {column: waves[names[i + 1]] for i, column in enumerate(columns)}
+
+
+def supply_voltage(waves):
+    return float(os.environ.get("SIGNOFF_VDD", "0")) or float(np.max(waves["pd"]))
+
+
+def release_time(time, pd, vdd):
+    falls = crossings(time, pd, vdd / 2, rising=False)
+    if len(falls) != 1:
+        raise WaveError(f"pd falls {len(falls)} times, expected once")
+    return float(falls[0])
+
+
+def wake():
+    time, waves = load("wake", ["pd", "node0", "node32", "vctrl", "supply"])
+    vdd = supply_voltage(waves)
+    release = release_time(time, waves["pd"], vdd)
+    result = figures.wake_figures(crossings(time, waves["node0"], vdd / 2),
+                                  crossings(time, waves["node32"], vdd / 2), release)
+    result["vctrl_final"] = float(waves["vctrl"][-1])
+    return result
+
+
+def pulses_typ():
+    time, waves = load("pulses_typ", ["pd", "pwm", "vctrl", "supply"])
+    vdd = supply_voltage(waves)
+    pulses = figures.pulse_widths(crossings(time, waves["pwm"], vdd / 2),
+                                  crossings(time, waves["pwm"], vdd / 2, rising=False))
+    if len(pulses) != 4:
+        raise WaveError(f"{len(pulses)} whole pulses, expected the locking frame, ref, high and low")
+    measured = pulses[1:]
+    widths = [width for _, width in measured]
+    codes = [figures.CODE_REF, figures.CODE_HIGH, figures.CODE_LOW]
+    frames_start = measured[0][0]
+    current = -mean_between(time, waves["supply"], frames_start, frames_start + 256 * PERIOD)
+    result = {
+        "width_error_lsb": figures.width_error_lsb(widths, codes),
+        "supply_ma": current * 1e3,
+        "vctrl_ref_frame": float(np.interp(frames_start, time, waves["vctrl"])),
+    }
+    for label, (_, width) in zip(["ref", "high", "low"], measured):
+        result[f"width_{label}_lsb"] = width / figures.LSB
+    return result
+
+
+def sleep():
+    time, waves = load("sleep", ["pd", "node0", "supply"])
+    vdd = supply_voltage(waves)
+    rises = crossings(time, waves["pd"], vdd / 2)
+    if len(rises) != 1:
+        raise WaveError(f"pd rises {len(rises)} times, expected once")
+    entry = float(rises[0])
+    if np.interp(entry, time, waves["node0"]) < vdd / 2:
+        raise WaveError("pd was asserted while node 0 was low")
+    current = -mean_between(time, waves["supply"], entry + 15 * PERIOD, entry + 30 * PERIOD)
+    return {"supply_ua": current * 1e6}
+
+
+BENCHES = {"wake": wake, "pulses_typ": pulses_typ, "sleep": sleep}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m pwm.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        result = BENCHES[argv[1]]()
+    except (OSError, WaveError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

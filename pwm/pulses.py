@@ -1,0 +1,100 @@
+import sys
+
+import numpy as np
+
+from pwm import figures, trim
+from pwm.spice import ROOT, SimulationError, environment, kit_cells, project_file, run
+from pwm.waves import WaveError, crossings, read_wrdata
+
+PERIOD = figures.PERIOD
+KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
+       "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
+       "sky130_fd_sc_hd__clkbuf_4"]
+STOP_CYCLES = 302
+
+
+def whole_circuit(env, title, bench):
+    """The whole circuit on the corner's models, with the bench's stimulus and control."""
+    netlist = env["netlist"].read_text()
+    parts = [
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        kit_cells(KIT, netlist),
+        project_file("cells/tapline.spice").replace("$ROOT", str(ROOT)),
+        project_file("cells/wires/delay_line_wires.spice"),
+        project_file("cells/wires/tapline_wires.spice"),
+        project_file("benches/common/drive.spice"),
+        project_file("benches/common/codes.spice"),
+        f".param period={PERIOD}",
+        bench,
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def preset(vctrl, release=7.5):
+    """rstb pulsed before the clock starts, then vctrl held at the trimmed value until
+    just before pfd_en rises at the eighth clock edge."""
+    return f"""
+* STIMULUS
+Vrstb rstb_source 0 pwl(0 {{vdd}} 2n {{vdd}} 2.2n 0 12n 0 12.2n {{vdd}})
+
+* VCTRL PRESET
+Vtrim trim 0 {vctrl}
+Vpreset preset_on 0 pwl(0 0 13n 0 13.2n 1 {{{release}*period}} 1 {{{release}*period+200p}} 0)
+Spreset xdut.vctrl trim preset_on 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13
+"""
+
+
+def frames(vctrl):
+    return preset(vctrl) + f"""
+Vpd pd_source 0 0
+.param code_a={figures.CODE_REF} code_b={figures.CODE_HIGH} code_c={figures.CODE_LOW}
+.param t_code_b={{100*period}} t_code_c={{200*period}}
+
+.control
+save v(pwm) v(xdut.vctrl)
+tran 20p {STOP_CYCLES * PERIOD} 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata pulses.txt v(pwm) v(xdut.vctrl)
+.endc
+"""
+
+
+def widths(path, vdd):
+    waves = read_wrdata(path)
+    names = list(waves)
+    if len(names) != 3:
+        raise WaveError(f"{path} has {names}, expected time, pwm and vctrl")
+    time, pwm, vctrl = (waves[name] for name in names)
+    pulses = figures.pulse_widths(crossings(time, pwm, vdd / 2), crossings(time, pwm, vdd / 2, rising=False))
+    if len(pulses) != 3:
+        raise WaveError(f"{len(pulses)} whole pulses, expected ref, high and low")
+    return pulses, float(np.interp(pulses[0][0], time, vctrl))
+
+
+def main():
+    try:
+        env = environment()
+        vctrl = trim.locked_vctrl(env)
+        run("pulses", whole_circuit(env, "tapline exact pulses from the trimmed control voltage", frames(vctrl)),
+            env["folder"])
+        pulses, vctrl_ref = widths(env["folder"] / "pulses.txt", env["vdd"])
+        error = figures.width_error_lsb([width for _, width in pulses],
+                                        [figures.CODE_REF, figures.CODE_HIGH, figures.CODE_LOW])
+    except (SimulationError, WaveError, OSError) as failure:
+        print(f"pulses: {failure}", file=sys.stderr)
+        return 1
+    print(f"vctrl_trim = {vctrl:.6g}")
+    print(f"vctrl_ref_frame = {vctrl_ref:.6g}")
+    for label, (_, width) in zip(["ref", "high", "low"], pulses):
+        print(f"width_{label}_lsb = {width / figures.LSB:.6g}")
+    print(f"width_error_lsb = {error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+from pwm import figures
+from pwm.spice import environment, kit_cells, project_file, run, printed
+
+TAPS = " ".join(f"tap{i}" for i in range(32))
+STEPS = 16
+CYCLES = 10
+
+
+def line_bench(vdd):
+    """Line and bias on the bench clock, each output loaded as in the whole circuit."""
+    period = figures.PERIOD
+    loads = "\n".join(f"Ctap{i} tap{i} 0 6f" for i in range(32))
+    return f"""
+.param period={period}
+.param vctrl_trim={vdd / 2}
+
+* BENCH SUPPLIES AND CLOCK
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vclk clk_source 0 pulse(0 {vdd} {period} 200p 200p {period / 2 - 200e-12} {period})
+Xclk_buffer clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
+Xenable_buffer vbench 0 0 vbench vbench enable sky130_fd_sc_hd__buf_2
+Vctrl vctrl 0 {{vctrl_trim}}
+
+* LINE AND BIAS
+Xbias vctrl enable vbn vbp vdd 0 replica_bias
+Xline clk enable vbn vbp {TAPS} ref fb t8 t24 vdd 0 delay_line
+Xline_wires clk enable vbn vbp {TAPS} ref fb t8 t24 vdd 0 delay_line_wires
+
+* LOADS OF THE MUX, DETECTOR AND COMBINER
+{loads}
+Cref ref 0 6f
+Cfb fb 0 6f
+"""
+
+
+def search(vdd):
+    """Control lines that bisect vctrl until the line delay of the third edge is one period.
+
+    Every step runs in one ngspice session, so a mismatch sample keeps its draw.
+    """
+    period = figures.PERIOD
+    stop = CYCLES * period
+    return f"""
+let low = 0
+let high = {vdd}
+let step = 0
+while step < {STEPS}
+  let middle = (low + high) / 2
+  alterparam vctrl_trim = $&middle
+  reset
+  tran 20p {stop} 0 100p
+  meas tran node0_rise when v(xline.n0)={vdd / 2} rise=3
+  meas tran node32_rise when v(xline.n32)={vdd / 2} rise=3
+  let delay = node32_rise - node0_rise
+  if delay > {period}
+    let low = middle
+  else
+    let high = middle
+  end
+  destroy all
+  let step = step + 1
+end
+let vctrl_trim = (low + high) / 2
+alterparam vctrl_trim = $&vctrl_trim
+reset
+echo "vctrl_trim = $&vctrl_trim"
+"""
+
+
+def deck(env, control):
+    netlist = env["netlist"].read_text()
+    cells = kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"], netlist)
+    return (f"tapline line and bias trimmed to one period\n"
+            f".include {env['header']}\n.include {env['netlist']}\n{cells}"
+            f"{project_file('cells/wires/delay_line_wires.spice')}"
+            f"{line_bench(env['vdd'])}\n.control\n{control}\n.endc\n.end\n")
+
+
+def locked_vctrl(env):
+    text = run("trim", deck(env, search(env["vdd"])), env["folder"])
+    return printed(text, ["vctrl_trim"])["vctrl_trim"]
