@@ -1,6 +1,7 @@
 tapline exact pulses at the typical corner after wake and lock
 .include cells/tapline.spice
 .include cells/wires/delay_line_wires.spice
+.include cells/wires/tap_mux_wires.spice
 .include cells/wires/tapline_wires.spice
 .include benches/common/drive.spice
 .include benches/common/codes.spice
@@ -18,7 +19,7 @@ Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 .control
 save v(pd) v(pwm) v(xdut.vctrl) i(vdd)
-tran 20p 16992n 0 100p
+tran 100p 16992n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata pulses_typ.txt v(pd) v(pwm) v(xdut.vctrl) i(vdd)

@@ -1,6 +1,7 @@
 tapline power-down current entered from a running loop
 .include cells/tapline.spice
 .include cells/wires/delay_line_wires.spice
+.include cells/wires/tap_mux_wires.spice
 .include cells/wires/tapline_wires.spice
 .include benches/common/drive.spice
 .include benches/common/codes.spice
@@ -18,7 +19,7 @@ Vpd pd_source 0 pwl(0 0 {t_sleep} 0 {t_sleep+200p} {vdd})
 
 .control
 save v(pd) v(xdut.xline.n0) i(vdd)
-tran 20p 3555n 0 100p
+tran 100p 3555n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.txt v(pd) v(xdut.xline.n0) i(vdd)

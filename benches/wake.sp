@@ -1,6 +1,7 @@
 tapline wake and lock from power-down
 .include cells/tapline.spice
 .include cells/wires/delay_line_wires.spice
+.include cells/wires/tap_mux_wires.spice
 .include cells/wires/tapline_wires.spice
 .include benches/common/drive.spice
 .include benches/common/codes.spice
@@ -21,7 +22,7 @@ Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 .control
 save v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) i(vdd)
-tran 20p 10053n 0 100p
+tran 100p 10053n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) i(vdd)

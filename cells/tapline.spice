@@ -44,6 +44,7 @@ Xline_wires clk line_en vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap
 Xpfd ref fb pfd_en up upb dn dnb slip vdd vss pfd
 Xpump up upb dn dnb hold slip vctrl vbn vbp vdd vss charge_pump
 Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 mux_out vdd vss tap_mux
+Xmux_wires tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 mux_out vdd vss tap_mux_wires
 Xcombiner ref set_win mux_out rst_win hold pwm vdd vss edge_combiner
 Xtop_wires vctrl up upb dn dnb slip mux_out set_win rst_win slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 bias_en line_en pfd_en hold gclk vss tapline_wires
 .ends tapline

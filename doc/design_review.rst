@@ -77,7 +77,7 @@ First review
      - costs margin
      - Reset path about 250 ps at tt, 150 ps or more at ff_cold, 600 ps or less at ss_hot,
        up and dn within 10 % at ss_hot.
-     - pfd_pump block testbench (reset_ps, mismatch_pct). The pump matching row at ss_hot
+     - pfd_pump block testbench (reset_ps, pump_match_pct). The pump matching row at ss_hot
        is not built yet.
    * - 9
      - The corner pulses testbench loses its trimmed vctrl when the wake sequence clamps
@@ -92,6 +92,7 @@ First review
      - breaks the CI time aim
      - Frames start at the first frame boundary after the run begins, ordered ref, high,
        low, ending at the low frame's fall. Seconds per cycle are measured and recorded.
+       The first cut runs at about 16 s per cycle, so this finding is still open.
      - CI wall time and seconds per cycle in the README
    * - 11
      - The locked budget left out the logic and the crowbar current of 66 tap buffers fed
@@ -127,8 +128,8 @@ Second review
      - loop stuck until the next power-down
      - The enabled bias keeps a minimum current that passes the clock at vctrl = 0 at every
        corner, with the 1.3 T range kept at ff_cold.
-     - line_bias block testbench (delay at vctrl = 0). The relock run with a 10 us gap is
-       not built yet.
+     - line_bias block testbench (line_delay_zero_ns, the delay at vctrl = 0, at each
+       corner). The relock run with a 10 us gap is not built yet.
    * - 3
      - supply_ma covers the transistors only, so the locked current row can pass while the
        logic's current takes the total over 0.25 mA.

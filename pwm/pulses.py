@@ -23,6 +23,7 @@ def whole_circuit(env, title, bench):
         kit_cells(KIT, netlist),
         project_file("cells/tapline.spice").replace("$ROOT", str(ROOT)),
         project_file("cells/wires/delay_line_wires.spice"),
+        project_file("cells/wires/tap_mux_wires.spice"),
         project_file("cells/wires/tapline_wires.spice"),
         project_file("benches/common/drive.spice"),
         project_file("benches/common/codes.spice"),
@@ -56,7 +57,7 @@ Vpd pd_source 0 0
 
 .control
 save v(pwm) v(xdut.vctrl)
-tran 20p {STOP_CYCLES * PERIOD} 0 100p
+tran 100p {STOP_CYCLES * PERIOD} 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata pulses.txt v(pwm) v(xdut.vctrl)

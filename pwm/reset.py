@@ -24,7 +24,7 @@ Vpd pd_source 0 0
 
 .control
 save v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)
-tran 20p {STOP_CYCLES * PERIOD} 0 100p
+tran 100p {STOP_CYCLES * PERIOD} 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata reset.txt v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)

@@ -57,10 +57,15 @@ def run(name, deck, folder):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    for line in (result.stdout + result.stderr).splitlines():
+    checked_log(name, result.stdout + result.stderr)
+    return result.stdout
+
+
+def checked_log(name, text):
+    """Fails on any error that ngspice or a code model printed."""
+    for line in text.splitlines():
         if re.search(r"\berror\b", line, re.I) and "warning" not in line.lower():
             raise SimulationError(f"{name}: {line.strip()}")
-    return result.stdout
 
 
 def printed(text, names):

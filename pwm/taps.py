@@ -6,7 +6,7 @@ from pwm.waves import WaveError
 
 
 def node_edges(vdd):
-    lines = [f"tran 20p {trim.CYCLES * figures.PERIOD} 0 50p"]
+    lines = [f"tran 50p {trim.CYCLES * figures.PERIOD} 0 50p"]
     for node in range(33):
         lines.append(f"meas tran node{node}_rise when v(xline.n{node})={vdd / 2} rise=3")
         lines.append(f'echo "node{node}_rise = $&node{node}_rise"')

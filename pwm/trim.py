@@ -2,8 +2,8 @@ from pwm import figures
 from pwm.spice import environment, kit_cells, project_file, run, printed
 
 TAPS = " ".join(f"tap{i}" for i in range(32))
-STEPS = 16
-CYCLES = 10
+STEPS = 6
+CYCLES = 8
 
 
 def line_bench(vdd):
@@ -35,33 +35,61 @@ Cfb fb 0 6f
 
 
 def search(vdd):
-    """Control lines that bisect vctrl until the line delay of the third edge is one period.
+    """Control lines that find the vctrl at which the line delay of the third edge is one period.
 
-    Every step runs in one ngspice session, so a mismatch sample keeps its draw.
+    Regula falsi (Illinois) between 0.5 V and vdd, where the delay lies above and below one
+    period at every corner. The delay is convex in vctrl, so plain regula falsi keeps one end. Every step runs in one ngspice session, so a mismatch sample keeps its draw.
     """
     period = figures.PERIOD
     stop = CYCLES * period
     return f"""
-let low = 0
+let low = 0.5
 let high = {vdd}
+let low_error = 0
+let high_error = 0
 let step = 0
-while step < {STEPS}
-  let middle = (low + high) / 2
-  alterparam vctrl_trim = $&middle
+let kept = 0
+let vctrl_try = low
+while step < {STEPS + 2}
+  if step eq 1
+    let vctrl_try = high
+  end
+  if step gt 1
+    let vctrl_try = (low * high_error - high * low_error) / (high_error - low_error)
+  end
+  alterparam vctrl_trim = $&vctrl_try
   reset
-  tran 20p {stop} 0 100p
+  tran 100p {stop} 0 100p
   meas tran node0_rise when v(xline.n0)={vdd / 2} rise=3
   meas tran node32_rise when v(xline.n32)={vdd / 2} rise=3
-  let delay = node32_rise - node0_rise
-  if delay > {period}
-    let low = middle
-  else
-    let high = middle
+  let error = node32_rise - node0_rise - {period}
+  if step eq 0
+    let low_error = error
+  end
+  if step eq 1
+    let high_error = error
+  end
+  if step gt 1
+    if error gt 0
+      let low = vctrl_try
+      let low_error = error
+      if kept eq 1
+        let high_error = high_error / 2
+      end
+      let kept = 1
+    else
+      let high = vctrl_try
+      let high_error = error
+      if kept eq -1
+        let low_error = low_error / 2
+      end
+      let kept = -1
+    end
   end
   destroy all
   let step = step + 1
 end
-let vctrl_trim = (low + high) / 2
+let vctrl_trim = (low * high_error - high * low_error) / (high_error - low_error)
 alterparam vctrl_trim = $&vctrl_trim
 reset
 echo "vctrl_trim = $&vctrl_trim"

@@ -1,5 +1,5 @@
 // Frame counter, width code, edge windows, tap selects and wake sequence of the tapline PWM generator.
-`timescale 1ns/1ps
+`timescale 1ns/100ps  // d_cosim ignores an analog step rejected by less than one tick
 
 module tapline_ctrl (
   input  logic        clk,      // gated clock, stopped in power-down
