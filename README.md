@@ -28,7 +28,45 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (estimated wire loads, junction areas, no layout)
+and names the run that made it. `signoff sim signoff/tapline.toml BENCH --corner C` runs one
+testbench at one corner. A whole `signoff run` over every corner has not been completed yet.
+
+| Row | Figure | Limit | tt | Other corners run | Status |
+|---|---|---|---|---|---|
+| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 55 | 252 at ss_hot and ss_cold, 33 at ff_cold | missed at ss, pending |
+| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.149 | 0.354 at ss_hot, 0.401 at ss_cold, 0.055 at ff_cold | missed at ss, pending |
+| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.454 | 0.624 at ss_hot, 0.717 at ss_cold, 0.339 at ff_cold | met |
+| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0 | 0 at every corner | met |
+| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | no figure | | frames wrong in the whole circuit, pending |
+| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | no figure (2 whole pulses) | | frames wrong in the whole circuit, pending |
+| even_taps | taps.dnl_lsb, 20 mismatch samples | ≤ 0.3 LSB | 0.0035 without mismatch | | the 20 samples not run yet |
+| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | no figure | | needs whole frames, pending |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.599 | 3.42 at ff_cold | missed at ff, pending |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.454 | | met at tt |
+| voice_sndr, model_agree, logic and flow rows | | | | | not built yet, pending |
+
+The wake runs come from `signoff sim signoff/tapline.toml wake --corner tt` (and the other three
+corners), the sleep figures from `sleep --corner tt` and `--corner ff_cold` (both
+at 85 °C), the reset figure from `reset --corner tt` and the tap linearity from
+`taps --corner tt --samples 0`. The locked vctrl is 0.953 V at tt (trim search of the taps
+and reset testbenches) against 0.955 V after wake.
+
+![Wake from power-down at tt](doc/wake_lock.png)
+
+The whole circuit does not yet give correct frames: the pulses run at tt gave two whole pulses
+of 45.5 and 136 cycles. The note on wrong frames in doc/failures/ has what is known, so the
+pulse rows have no figure yet.
+
+The block testbenches (line_bias, pfd_pump, mux_combiner) carry no rows. Their main figures
+at tt, from the schematic, are:
+
+| Block | Figure | tt |
+|---|---|---|
+| delay_line, replica_bias | line delay at vctrl = vdd and vctrl = 0 | 17.9 ns, 121 ns |
+| delay_line, replica_bias | delay slope at lock, vbn and vbp time constants | 84 ns/V, 7.7 ns, 7.3 ns |
+| pfd, charge_pump | Icp up and dn at 1.05 V, reset pulse, static offset | 4.69 µA, 4.96 µA, 326 ps, −63 ps |
+| tap_mux, edge_combiner | tap spread over 32 taps, width spread over codes | 0.07 ps, 0.40 ps |
 
 ## Run times
 
@@ -37,7 +75,16 @@ tt (a 70-cycle wake run took 1,133 s with KLU), far over the 2 s that the plan a
 whole `signoff run` takes over two hours on 8 cores. The note on whole-circuit run time in
 doc/failures/ gives the causes.
 
-RUN_TABLE
+| Testbench | Form | Cycles of the whole circuit | Wall time at tt, one thread |
+|---|---|---|---|
+| wake | deck | 257 | 74 min (17 s per cycle) |
+| pulses_typ | deck | 435 | not finished when this table was written (about 2 h at 17 s per cycle) |
+| pulses | command, trim search then whole circuit | 302 | 93 min |
+| reset | command, trim search then whole circuit | 40 | 14 min |
+| sleep | deck, at 85 °C | 91 | 22 min |
+| taps | command, line and bias only | none | 4 min a sample |
+
+These times were taken with eight runs sharing the 8 cores.
 
 ## Set-up and use
 
