@@ -8,8 +8,11 @@ should be 128 cycles apart with widths of 64.5, 95 and 33 cycles. A 20-cycle deb
 wake deck showed the logic's frame and set_win outputs never rising, while the tap selects did
 change at t8 of cycle 15, one cycle before the frame start that the logic should give.
 
-The control logic alone, run through the same d_cosim bridges from ideal clk, t8 and t24
-sources, raises frame at cycle 15 and places set_win and rst_win as planned. The fault therefore
-lies between the line and the logic (the t8 and t24 bridges, the clock gate, or the d_cosim
-input handling while ngspice rejects steps) and is not found yet. exact_typ, exact_corners and
-battery_locked stay open until it is.
+The control logic alone, run through the same d_cosim bridges from ideal sources with the same
+clock, pd and line timing, raises pfd_en at cycle 13, frame at cycle 15 and set_win a quarter
+period later, as planned. In the whole circuit pfd_en rose at cycle 12, and the frames of the
+pulses run are about 1.4 counts a cycle apart (94 cycles where 128 are due). The logic is
+therefore receiving extra clock edges, so that count 127 lasts too briefly to reach the frame
+pin. We suspect d_cosim, which cannot abandon a step: ngspice rejects analog steps around the
+clock edges, and an edge given to Icarus in a rejected step may be given again. This is not
+proven yet. exact_typ, exact_corners and battery_locked stay open until it is mended.
