@@ -13,6 +13,13 @@ clock, pd and line timing, raises pfd_en at cycle 13, frame at cycle 15 and set_
 period later, as planned. In the whole circuit pfd_en rose at cycle 12, and the frames of the
 pulses run are about 1.4 counts a cycle apart (94 cycles where 128 are due). The logic is
 therefore receiving extra clock edges, so that count 127 lasts too briefly to reach the frame
-pin. We suspect d_cosim, which cannot abandon a step: ngspice rejects analog steps around the
-clock edges, and an edge given to Icarus in a rejected step may be given again. This is not
-proven yet. exact_typ, exact_corners and battery_locked stay open until it is mended.
+pin.
+
+A debug copy of the logic that prints every clock edge, run in the wake deck at tt, shows the
+cause. Some edges of clk and t24 arrive twice, 0.1 ns apart (clk at 586.3 and 586.4 ns, count
+126 to 127 to 0 within one cycle). d_cosim cannot abandon a timestep. When ngspice rejects an
+analog step after an edge was given to Icarus, the bridge's input falls back to its old value
+and the edge is given again. The next step is to keep the logic's clock inputs out of rejected
+steps, for example by an inertial XSPICE buffer ahead of d_cosim or the Verilator route, and
+then to rerun the pulse testbenches. exact_typ, exact_corners and battery_locked stay open until
+then.
