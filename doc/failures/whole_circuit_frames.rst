@@ -19,7 +19,9 @@ A debug copy of the logic that prints every clock edge, run in the wake deck at 
 cause. Some edges of clk and t24 arrive twice, 0.1 ns apart (clk at 586.3 and 586.4 ns, count
 126 to 127 to 0 within one cycle). d_cosim cannot abandon a timestep. When ngspice rejects an
 analog step after an edge was given to Icarus, the bridge's input falls back to its old value
-and the edge is given again. The next step is to keep the logic's clock inputs out of rejected
-steps, for example by an inertial XSPICE buffer ahead of d_cosim or the Verilator route, and
-then to rerun the pulse testbenches. exact_typ, exact_corners and battery_locked stay open until
-then.
+and the edge is given again.
+
+The top cell now passes gclk, t8 and t24 through inertial XSPICE buffers of 0.3 ns, longer than
+any analog step, ahead of d_cosim. In the same debug run every edge then arrived once and count
+127 fell in cycle 16 as in the logic alone. The pulse testbenches have not been rerun since, so
+exact_typ, exact_corners and battery_locked stay open until they are.

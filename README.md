@@ -54,8 +54,9 @@ and reset testbenches) against 0.955 V after wake.
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
-The whole circuit does not yet give correct frames: the pulses run at tt gave two whole pulses
-of 45.5 and 136 cycles. The note on wrong frames in doc/failures/ has what is known, so the
+The pulses run at tt gave two whole pulses of 45.5 and 136 cycles, because d_cosim gave the
+logic some clock edges twice. The top cell now filters the logic's clock inputs (see the note
+on wrong frames in doc/failures/), but the pulse testbenches have not been rerun since, so the
 pulse rows have no figure yet.
 
 The block testbenches (line_bias, pfd_pump, mux_combiner) carry no rows. Their main figures
