@@ -50,7 +50,8 @@ The wake runs come from `signoff sim signoff/tapline.toml wake --corner tt` (and
 corners), the sleep figures from `sleep --corner tt` and `--corner ff_cold` (both
 at 85 °C), the reset figure from `reset --corner tt` and the tap linearity from
 `taps --corner tt --samples 0`. The locked vctrl is 0.953 V at tt (trim search of the taps
-and reset testbenches) against 0.955 V after wake.
+and reset testbenches) against 0.955 V after wake. These runs were made before the clock
+filter ahead of the logic was added, which moves pfd_en one cycle later.
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
