@@ -33,7 +33,7 @@ Xnand_nb nand_mid line_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.243
 Xand_p gate gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 Xand_n gate gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* LEAD DUMMY
+* INPUT DUMMY
 Xlead_a gate lead_mid vbn vbp vdd vss delay_line_stage
 Xlead_b lead_mid n0 vbn vbp vdd vss delay_line_stage
 

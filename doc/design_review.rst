@@ -123,7 +123,7 @@ Second review
        vctrl after rstb is released.
      - reset testbench: first line delay after a logic reset from lock, every corner
    * - 2
-     - A long clock gap drags the bias current down by more than a hundred, so the lead
+     - A long clock gap drags the bias current down by more than a hundred, so the input
        dummy cannot follow the clock when it returns, ref never rises and slip never fires.
      - loop stuck until the next power-down
      - The enabled bias keeps a minimum current that passes the clock at vctrl = 0 at every

@@ -2,7 +2,7 @@ from pwm import figures
 from pwm.spice import environment, kit_cells, project_file, run, printed
 
 TAPS = " ".join(f"tap{i}" for i in range(32))
-STEPS = 6
+RUNS = 8
 CYCLES = 8
 
 
@@ -37,25 +37,28 @@ Cfb fb 0 6f
 def search(vdd):
     """Control lines that find the vctrl at which the line delay of the third edge is one period.
 
-    Regula falsi (Illinois) between 0.5 V and vdd, where the delay lies above and below one
-    period at every corner. The delay is convex in vctrl, so plain regula falsi keeps one end. Every step runs in one ngspice session, so a mismatch sample keeps its draw.
+    Regula falsi with the Illinois rule, from runs at 0.5 V and at vdd, where the delay lies
+    above and below one period at every corner. The delay is convex in vctrl, so plain regula
+    falsi would keep one end. Every run is in one ngspice session, so a mismatch sample keeps
+    its draw.
     """
     period = figures.PERIOD
     stop = CYCLES * period
+    falsi = "(low * high_error - high * low_error) / (high_error - low_error)"
     return f"""
 let low = 0.5
 let high = {vdd}
 let low_error = 0
 let high_error = 0
-let step = 0
 let kept = 0
-let vctrl_try = low
-while step < {STEPS + 2}
+let step = 0
+while step < {RUNS}
+  let vctrl_try = low
   if step eq 1
     let vctrl_try = high
   end
   if step gt 1
-    let vctrl_try = (low * high_error - high * low_error) / (high_error - low_error)
+    let vctrl_try = {falsi}
   end
   alterparam vctrl_trim = $&vctrl_try
   reset
@@ -63,33 +66,28 @@ while step < {STEPS + 2}
   meas tran node0_rise when v(xline.n0)={vdd / 2} rise=3
   meas tran node32_rise when v(xline.n32)={vdd / 2} rise=3
   let error = node32_rise - node0_rise - {period}
-  if step eq 0
+  if error gt 0
+    let low = vctrl_try
     let low_error = error
+    if kept eq 1
+      let high_error = high_error / 2
+    end
+    let kept = 1
+  else
+    let high = vctrl_try
+    let high_error = error
+    if kept eq -1
+      let low_error = low_error / 2
+    end
+    let kept = -1
   end
   if step eq 1
-    let high_error = error
-  end
-  if step gt 1
-    if error gt 0
-      let low = vctrl_try
-      let low_error = error
-      if kept eq 1
-        let high_error = high_error / 2
-      end
-      let kept = 1
-    else
-      let high = vctrl_try
-      let high_error = error
-      if kept eq -1
-        let low_error = low_error / 2
-      end
-      let kept = -1
-    end
+    let kept = 0
   end
   destroy all
   let step = step + 1
 end
-let vctrl_trim = (low * high_error - high * low_error) / (high_error - low_error)
+let vctrl_trim = {falsi}
 alterparam vctrl_trim = $&vctrl_trim
 reset
 echo "vctrl_trim = $&vctrl_trim"

@@ -8,7 +8,7 @@ which is one LSB. The upper seven code bits choose the clock cycle in which the 
 the lower five choose the tap.
 
 ```
-clk ─► AND(clk, line_en) ─► lead dummy ─► node 0 ─► 32 elements ─► node 32 ─► trail dummy
+clk ─► AND(clk, line_en) ─► input dummy ─► node 0 ─► 32 elements ─► node 32 ─► trail dummy
                                     vbn, vbp ▲       each node: next element, mux buffer, aux buffer
 vctrl ─► replica_bias ──────────────────────┘
 ref (node 0), fb (node 32) ─► pfd ─► up, dn ─► charge_pump and loop capacitor ─► vctrl
