@@ -19,7 +19,10 @@ Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 .control
 save v(pd) v(pwm) v(xdut.vctrl) i(vdd)
-tran 100p 16992n 0 100p
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
+* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
+set xtrtol=7
+tran 100p 16992n 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata pulses_typ.txt v(pd) v(pwm) v(xdut.vctrl) i(vdd)

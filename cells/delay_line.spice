@@ -18,6 +18,12 @@ Xgate_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436
 Xgate_n vss in vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ as the gate of a mux switch
 .ends
 
+.subckt delay_line_balance_double in vdd vss
+* The gate load of two buffer inputs, drawn as one device of twice the width.
+Xgate_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as two buffer inputs
+Xgate_n vss in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as two buffer inputs
+.ends
+
 .subckt delay_line_balance in vdd vss
 Xgate_p vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a buffer input
 Xgate_n vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a buffer input
@@ -111,74 +117,40 @@ Xtrail_b trail_mid trail_out vbn vbp vdd vss delay_line_stage
 * Each middle node carries the same gate load as a line node, so rising and falling edges
 * stay equal even where the pull-up and pull-down currents differ. Without it the high time
 * grows along the line at low bias and the clock no longer reaches node 32.
-Xlead_mid_balance_a lead_mid vdd vss delay_line_balance
-Xlead_mid_balance_b lead_mid vdd vss delay_line_balance
-Xm0_balance_a m0 vdd vss delay_line_balance
-Xm0_balance_b m0 vdd vss delay_line_balance
-Xm1_balance_a m1 vdd vss delay_line_balance
-Xm1_balance_b m1 vdd vss delay_line_balance
-Xm2_balance_a m2 vdd vss delay_line_balance
-Xm2_balance_b m2 vdd vss delay_line_balance
-Xm3_balance_a m3 vdd vss delay_line_balance
-Xm3_balance_b m3 vdd vss delay_line_balance
-Xm4_balance_a m4 vdd vss delay_line_balance
-Xm4_balance_b m4 vdd vss delay_line_balance
-Xm5_balance_a m5 vdd vss delay_line_balance
-Xm5_balance_b m5 vdd vss delay_line_balance
-Xm6_balance_a m6 vdd vss delay_line_balance
-Xm6_balance_b m6 vdd vss delay_line_balance
-Xm7_balance_a m7 vdd vss delay_line_balance
-Xm7_balance_b m7 vdd vss delay_line_balance
-Xm8_balance_a m8 vdd vss delay_line_balance
-Xm8_balance_b m8 vdd vss delay_line_balance
-Xm9_balance_a m9 vdd vss delay_line_balance
-Xm9_balance_b m9 vdd vss delay_line_balance
-Xm10_balance_a m10 vdd vss delay_line_balance
-Xm10_balance_b m10 vdd vss delay_line_balance
-Xm11_balance_a m11 vdd vss delay_line_balance
-Xm11_balance_b m11 vdd vss delay_line_balance
-Xm12_balance_a m12 vdd vss delay_line_balance
-Xm12_balance_b m12 vdd vss delay_line_balance
-Xm13_balance_a m13 vdd vss delay_line_balance
-Xm13_balance_b m13 vdd vss delay_line_balance
-Xm14_balance_a m14 vdd vss delay_line_balance
-Xm14_balance_b m14 vdd vss delay_line_balance
-Xm15_balance_a m15 vdd vss delay_line_balance
-Xm15_balance_b m15 vdd vss delay_line_balance
-Xm16_balance_a m16 vdd vss delay_line_balance
-Xm16_balance_b m16 vdd vss delay_line_balance
-Xm17_balance_a m17 vdd vss delay_line_balance
-Xm17_balance_b m17 vdd vss delay_line_balance
-Xm18_balance_a m18 vdd vss delay_line_balance
-Xm18_balance_b m18 vdd vss delay_line_balance
-Xm19_balance_a m19 vdd vss delay_line_balance
-Xm19_balance_b m19 vdd vss delay_line_balance
-Xm20_balance_a m20 vdd vss delay_line_balance
-Xm20_balance_b m20 vdd vss delay_line_balance
-Xm21_balance_a m21 vdd vss delay_line_balance
-Xm21_balance_b m21 vdd vss delay_line_balance
-Xm22_balance_a m22 vdd vss delay_line_balance
-Xm22_balance_b m22 vdd vss delay_line_balance
-Xm23_balance_a m23 vdd vss delay_line_balance
-Xm23_balance_b m23 vdd vss delay_line_balance
-Xm24_balance_a m24 vdd vss delay_line_balance
-Xm24_balance_b m24 vdd vss delay_line_balance
-Xm25_balance_a m25 vdd vss delay_line_balance
-Xm25_balance_b m25 vdd vss delay_line_balance
-Xm26_balance_a m26 vdd vss delay_line_balance
-Xm26_balance_b m26 vdd vss delay_line_balance
-Xm27_balance_a m27 vdd vss delay_line_balance
-Xm27_balance_b m27 vdd vss delay_line_balance
-Xm28_balance_a m28 vdd vss delay_line_balance
-Xm28_balance_b m28 vdd vss delay_line_balance
-Xm29_balance_a m29 vdd vss delay_line_balance
-Xm29_balance_b m29 vdd vss delay_line_balance
-Xm30_balance_a m30 vdd vss delay_line_balance
-Xm30_balance_b m30 vdd vss delay_line_balance
-Xm31_balance_a m31 vdd vss delay_line_balance
-Xm31_balance_b m31 vdd vss delay_line_balance
-Xtrail_mid_balance_a trail_mid vdd vss delay_line_balance
-Xtrail_mid_balance_b trail_mid vdd vss delay_line_balance
+Xlead_mid_balance lead_mid vdd vss delay_line_balance_double
+Xm0_balance m0 vdd vss delay_line_balance_double
+Xm1_balance m1 vdd vss delay_line_balance_double
+Xm2_balance m2 vdd vss delay_line_balance_double
+Xm3_balance m3 vdd vss delay_line_balance_double
+Xm4_balance m4 vdd vss delay_line_balance_double
+Xm5_balance m5 vdd vss delay_line_balance_double
+Xm6_balance m6 vdd vss delay_line_balance_double
+Xm7_balance m7 vdd vss delay_line_balance_double
+Xm8_balance m8 vdd vss delay_line_balance_double
+Xm9_balance m9 vdd vss delay_line_balance_double
+Xm10_balance m10 vdd vss delay_line_balance_double
+Xm11_balance m11 vdd vss delay_line_balance_double
+Xm12_balance m12 vdd vss delay_line_balance_double
+Xm13_balance m13 vdd vss delay_line_balance_double
+Xm14_balance m14 vdd vss delay_line_balance_double
+Xm15_balance m15 vdd vss delay_line_balance_double
+Xm16_balance m16 vdd vss delay_line_balance_double
+Xm17_balance m17 vdd vss delay_line_balance_double
+Xm18_balance m18 vdd vss delay_line_balance_double
+Xm19_balance m19 vdd vss delay_line_balance_double
+Xm20_balance m20 vdd vss delay_line_balance_double
+Xm21_balance m21 vdd vss delay_line_balance_double
+Xm22_balance m22 vdd vss delay_line_balance_double
+Xm23_balance m23 vdd vss delay_line_balance_double
+Xm24_balance m24 vdd vss delay_line_balance_double
+Xm25_balance m25 vdd vss delay_line_balance_double
+Xm26_balance m26 vdd vss delay_line_balance_double
+Xm27_balance m27 vdd vss delay_line_balance_double
+Xm28_balance m28 vdd vss delay_line_balance_double
+Xm29_balance m29 vdd vss delay_line_balance_double
+Xm30_balance m30 vdd vss delay_line_balance_double
+Xm31_balance m31 vdd vss delay_line_balance_double
+Xtrail_mid_balance trail_mid vdd vss delay_line_balance_double
 
 * MUX BUFFERS
 Xmux0 n0 tap0 vdd vss delay_line_buffer
@@ -217,99 +189,41 @@ Xmux32 n32 mux_dummy vdd vss delay_line_buffer
 Xmux32_load mux_dummy vdd vss delay_line_load
 
 * AUX BUFFERS
+* Only nodes 0, 8, 24 and 32 drive a second output (ref, t8, t24, fb). Every other node carries
+* the gate of a buffer input instead, so each node sees the same load and switches no buffer
+* that nothing reads.
 Xaux0 n0 ref vdd vss delay_line_buffer
-Xaux1 n1 aux1 vdd vss delay_line_buffer
-Xaux2 n2 aux2 vdd vss delay_line_buffer
-Xaux3 n3 aux3 vdd vss delay_line_buffer
-Xaux4 n4 aux4 vdd vss delay_line_buffer
-Xaux5 n5 aux5 vdd vss delay_line_buffer
-Xaux6 n6 aux6 vdd vss delay_line_buffer
-Xaux7 n7 aux7 vdd vss delay_line_buffer
+Xaux1_balance n1 vdd vss delay_line_balance
+Xaux2_balance n2 vdd vss delay_line_balance
+Xaux3_balance n3 vdd vss delay_line_balance
+Xaux4_balance n4 vdd vss delay_line_balance
+Xaux5_balance n5 vdd vss delay_line_balance
+Xaux6_balance n6 vdd vss delay_line_balance
+Xaux7_balance n7 vdd vss delay_line_balance
 Xaux8 n8 t8 vdd vss delay_line_buffer
-Xaux9 n9 aux9 vdd vss delay_line_buffer
-Xaux10 n10 aux10 vdd vss delay_line_buffer
-Xaux11 n11 aux11 vdd vss delay_line_buffer
-Xaux12 n12 aux12 vdd vss delay_line_buffer
-Xaux13 n13 aux13 vdd vss delay_line_buffer
-Xaux14 n14 aux14 vdd vss delay_line_buffer
-Xaux15 n15 aux15 vdd vss delay_line_buffer
-Xaux16 n16 aux16 vdd vss delay_line_buffer
-Xaux17 n17 aux17 vdd vss delay_line_buffer
-Xaux18 n18 aux18 vdd vss delay_line_buffer
-Xaux19 n19 aux19 vdd vss delay_line_buffer
-Xaux20 n20 aux20 vdd vss delay_line_buffer
-Xaux21 n21 aux21 vdd vss delay_line_buffer
-Xaux22 n22 aux22 vdd vss delay_line_buffer
-Xaux23 n23 aux23 vdd vss delay_line_buffer
+Xaux9_balance n9 vdd vss delay_line_balance
+Xaux10_balance n10 vdd vss delay_line_balance
+Xaux11_balance n11 vdd vss delay_line_balance
+Xaux12_balance n12 vdd vss delay_line_balance
+Xaux13_balance n13 vdd vss delay_line_balance
+Xaux14_balance n14 vdd vss delay_line_balance
+Xaux15_balance n15 vdd vss delay_line_balance
+Xaux16_balance n16 vdd vss delay_line_balance
+Xaux17_balance n17 vdd vss delay_line_balance
+Xaux18_balance n18 vdd vss delay_line_balance
+Xaux19_balance n19 vdd vss delay_line_balance
+Xaux20_balance n20 vdd vss delay_line_balance
+Xaux21_balance n21 vdd vss delay_line_balance
+Xaux22_balance n22 vdd vss delay_line_balance
+Xaux23_balance n23 vdd vss delay_line_balance
 Xaux24 n24 t24 vdd vss delay_line_buffer
-Xaux25 n25 aux25 vdd vss delay_line_buffer
-Xaux26 n26 aux26 vdd vss delay_line_buffer
-Xaux27 n27 aux27 vdd vss delay_line_buffer
-Xaux28 n28 aux28 vdd vss delay_line_buffer
-Xaux29 n29 aux29 vdd vss delay_line_buffer
-Xaux30 n30 aux30 vdd vss delay_line_buffer
-Xaux31 n31 aux31 vdd vss delay_line_buffer
+Xaux25_balance n25 vdd vss delay_line_balance
+Xaux26_balance n26 vdd vss delay_line_balance
+Xaux27_balance n27 vdd vss delay_line_balance
+Xaux28_balance n28 vdd vss delay_line_balance
+Xaux29_balance n29 vdd vss delay_line_balance
+Xaux30_balance n30 vdd vss delay_line_balance
+Xaux31_balance n31 vdd vss delay_line_balance
 Xaux32 n32 fb vdd vss delay_line_buffer
-
-* AUX DUMMY LOADS
-* Two mux-gate loads stand in for the clock inputs of a detector flop and a combiner flop.
-Xaux1_load_a aux1 vdd vss delay_line_load
-Xaux1_load_b aux1 vdd vss delay_line_load
-Xaux2_load_a aux2 vdd vss delay_line_load
-Xaux2_load_b aux2 vdd vss delay_line_load
-Xaux3_load_a aux3 vdd vss delay_line_load
-Xaux3_load_b aux3 vdd vss delay_line_load
-Xaux4_load_a aux4 vdd vss delay_line_load
-Xaux4_load_b aux4 vdd vss delay_line_load
-Xaux5_load_a aux5 vdd vss delay_line_load
-Xaux5_load_b aux5 vdd vss delay_line_load
-Xaux6_load_a aux6 vdd vss delay_line_load
-Xaux6_load_b aux6 vdd vss delay_line_load
-Xaux7_load_a aux7 vdd vss delay_line_load
-Xaux7_load_b aux7 vdd vss delay_line_load
-Xaux9_load_a aux9 vdd vss delay_line_load
-Xaux9_load_b aux9 vdd vss delay_line_load
-Xaux10_load_a aux10 vdd vss delay_line_load
-Xaux10_load_b aux10 vdd vss delay_line_load
-Xaux11_load_a aux11 vdd vss delay_line_load
-Xaux11_load_b aux11 vdd vss delay_line_load
-Xaux12_load_a aux12 vdd vss delay_line_load
-Xaux12_load_b aux12 vdd vss delay_line_load
-Xaux13_load_a aux13 vdd vss delay_line_load
-Xaux13_load_b aux13 vdd vss delay_line_load
-Xaux14_load_a aux14 vdd vss delay_line_load
-Xaux14_load_b aux14 vdd vss delay_line_load
-Xaux15_load_a aux15 vdd vss delay_line_load
-Xaux15_load_b aux15 vdd vss delay_line_load
-Xaux16_load_a aux16 vdd vss delay_line_load
-Xaux16_load_b aux16 vdd vss delay_line_load
-Xaux17_load_a aux17 vdd vss delay_line_load
-Xaux17_load_b aux17 vdd vss delay_line_load
-Xaux18_load_a aux18 vdd vss delay_line_load
-Xaux18_load_b aux18 vdd vss delay_line_load
-Xaux19_load_a aux19 vdd vss delay_line_load
-Xaux19_load_b aux19 vdd vss delay_line_load
-Xaux20_load_a aux20 vdd vss delay_line_load
-Xaux20_load_b aux20 vdd vss delay_line_load
-Xaux21_load_a aux21 vdd vss delay_line_load
-Xaux21_load_b aux21 vdd vss delay_line_load
-Xaux22_load_a aux22 vdd vss delay_line_load
-Xaux22_load_b aux22 vdd vss delay_line_load
-Xaux23_load_a aux23 vdd vss delay_line_load
-Xaux23_load_b aux23 vdd vss delay_line_load
-Xaux25_load_a aux25 vdd vss delay_line_load
-Xaux25_load_b aux25 vdd vss delay_line_load
-Xaux26_load_a aux26 vdd vss delay_line_load
-Xaux26_load_b aux26 vdd vss delay_line_load
-Xaux27_load_a aux27 vdd vss delay_line_load
-Xaux27_load_b aux27 vdd vss delay_line_load
-Xaux28_load_a aux28 vdd vss delay_line_load
-Xaux28_load_b aux28 vdd vss delay_line_load
-Xaux29_load_a aux29 vdd vss delay_line_load
-Xaux29_load_b aux29 vdd vss delay_line_load
-Xaux30_load_a aux30 vdd vss delay_line_load
-Xaux30_load_b aux30 vdd vss delay_line_load
-Xaux31_load_a aux31 vdd vss delay_line_load
-Xaux31_load_b aux31 vdd vss delay_line_load
 
 .ends

@@ -13,15 +13,15 @@ Xclock_gate clk pdb vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
 Ain_bridge [gclk t8 t24 rstb pd code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] [r_gclk r_t8 r_t24 d_rstb d_pd d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tapline_to_logic
 Acontrol [d_gclk d_t8 d_t24 d_rstb d_pd d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [d_bias_en d_line_en d_pfd_en d_set_win d_rst_win d_slo7 d_slo6 d_slo5 d_slo4 d_slo3 d_slo2 d_slo1 d_slo0 d_shi3 d_shi2 d_shi1 d_shi0 d_frame] null tapline_logic
 Aout_bridge [d_bias_en d_line_en d_pfd_en d_set_win d_rst_win d_slo7 d_slo6 d_slo5 d_slo4 d_slo3 d_slo2 d_slo1 d_slo0 d_shi3 d_shi2 d_shi1 d_shi0 d_frame] [l_bias_en l_line_en l_pfd_en l_set_win l_rst_win l_slo7 l_slo6 l_slo5 l_slo4 l_slo3 l_slo2 l_slo1 l_slo0 l_shi3 l_shi2 l_shi1 l_shi0 l_frame] tapline_from_logic
-* d_cosim cannot abandon a timestep, so an edge given to Icarus in a step that ngspice rejects
-* comes again 0.1 ns later. The inertial buffers delay each clock edge by more than any analog
-* step, so the repeat is swallowed.
+* One threshold at half the supply: an adc_bridge with a band between in_low and in_high gives an
+* unknown state whenever a timepoint falls inside it, and Icarus takes 0 to x to 1 as two rising
+* edges. The inertial buffers also swallow any clock pulse shorter than 0.3 ns.
 Agclk_filter r_gclk d_gclk tapline_clock_filter
 At8_filter r_t8 d_t8 tapline_clock_filter
 At24_filter r_t24 d_t24 tapline_clock_filter
 .model tapline_clock_filter d_buffer rise_delay=300p fall_delay=300p inertial_delay=true
 .model tapline_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/tapline_ctrl.vvp"]
-.model tapline_to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+.model tapline_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model tapline_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * LOGIC OUTPUT BUFFERS

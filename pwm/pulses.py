@@ -57,7 +57,10 @@ Vpd pd_source 0 0
 
 .control
 save v(pwm) v(xdut.vctrl)
-tran 100p {STOP_CYCLES * PERIOD} 0 100p
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
+* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
+set xtrtol=7
+tran 100p {STOP_CYCLES * PERIOD} 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata pulses.txt v(pwm) v(xdut.vctrl)

@@ -15,13 +15,20 @@ pulses run are about 1.4 counts a cycle apart (94 cycles where 128 are due). The
 therefore receiving extra clock edges, so that count 127 lasts too briefly to reach the frame
 pin.
 
-A debug copy of the logic that prints every clock edge, run in the wake deck at tt, shows the
-cause. Some edges of clk and t24 arrive twice, 0.1 ns apart (clk at 586.3 and 586.4 ns, count
-126 to 127 to 0 within one cycle). d_cosim cannot abandon a timestep. When ngspice rejects an
-analog step after an edge was given to Icarus, the bridge's input falls back to its old value
-and the edge is given again.
+A debug copy of the logic that prints every clock edge, run in the wake deck at tt, showed some
+edges of clk and t24 arriving twice, 0.1 ns apart (clk at 586.3 and 586.4 ns, count 126 to 127
+to 0 within one cycle). A first fix put inertial XSPICE buffers of 0.3 ns on gclk, t8 and t24
+ahead of d_cosim, on the guess that the repeats came from analog steps that ngspice rejected. A
+16-cycle debug run then happened to show every edge once, but the pulses run at tt with the
+faster transient settings still gave frames 110 cycles apart.
 
-The top cell now passes gclk, t8 and t24 through inertial XSPICE buffers of 0.3 ns, longer than
-any analog step, ahead of d_cosim. In the same debug run every edge then arrived once and count
-127 fell in cycle 16 as in the logic alone. The pulse testbenches have not been rerun since, so
-exact_typ, exact_corners and battery_locked stay open until they are.
+Cause: the input bridge had a band between in_low (0.45 vdd) and in_high (0.55 vdd) in which
+it gives an unknown state. Whenever an accepted timepoint fell inside the band, the logic saw
+clk go from 0 to x and then from x to 1, and Verilog takes each of these as a rising edge. A
+copy of the logic writing every edge of clk to a file, run for 30 cycles of the pulses deck at
+tt, showed clk at x at 625.7 ns and a second count 0.1 ns later, six times in 30 cycles.
+
+Fix: the bridge now has one threshold at half the supply (in_low = in_high = 0.5 vdd), as a
+CMOS input has, so no unknown state exists. The same 30-cycle run then gave one count per
+clock cycle and no x. The 0.3 ns inertial buffers stay; they swallow any clock pulse shorter
+than 0.3 ns.
