@@ -22,7 +22,8 @@ save v(pd) v(pwm) v(xdut.vctrl) i(vdd)
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
 * The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
 set xtrtol=7
-tran 100p 16992n 0 200p
+* A 100 ps maximum step: with 200 ps, single line delays came out up to 0.15 LSB off.
+tran 100p 16992n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata pulses_typ.txt v(pd) v(pwm) v(xdut.vctrl) i(vdd)

@@ -92,14 +92,17 @@ First review
      - breaks the CI time aim
      - Frames start at the first frame boundary after the run begins, ordered ref, high,
        low, ending at the low frame's fall. Seconds per cycle are measured and recorded.
-       The first cut runs at about 16 s per cycle, so this finding is still open.
+       The first cut ran at about 16 s per cycle. With trtol kept at 7 next to the XSPICE
+       devices, device bypass and 242 fewer devices it runs at about 5.4 s per cycle, and
+       the sign-off stage of a whole signoff run takes 51 min on 8 cores, so this finding is
+       still open.
      - CI wall time and seconds per cycle in the README
    * - 11
      - The locked budget left out the logic and the crowbar current of 66 tap buffers fed
        by slow starved edges.
      - costs all margin on the locked current
-     - Tap buffers limit their crowbar current. Budget 200 uA on transistors plus 40 uA of
-       logic current from the flow.
+     - Tap buffers limit their crowbar current, and only nodes 0, 8, 24 and 32 drive an aux
+       buffer. Budget 200 uA on transistors plus 40 uA of logic current from the flow.
      - pulses_typ (supply_ma)
 
 Second review

@@ -9,7 +9,7 @@ the lower five choose the tap.
 
 ```
 clk ─► AND(clk, line_en) ─► input dummy ─► node 0 ─► 32 elements ─► node 32 ─► trail dummy
-                                    vbn, vbp ▲       each node: next element, mux buffer, aux buffer
+                                    vbn, vbp ▲       each node: next element, mux buffer; nodes 0, 8, 24, 32: aux buffer
 vctrl ─► replica_bias ──────────────────────┘
 ref (node 0), fb (node 32) ─► pfd ─► up, dn ─► charge_pump and loop capacitor ─► vctrl
 tap0 … tap31 ─► tap_mux ─► edge_combiner (set and reset flops, SR latch) ─► pwm
@@ -29,62 +29,69 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, junction areas, no layout)
-and names the run that made it. `signoff sim signoff/tapline.toml BENCH --corner C` runs one
-testbench at one corner. A whole `signoff run` over every corner has not been completed yet.
+and from one run of `make signoff` (`signoff run -j 8 signoff/tapline.toml`, every corner) on
+the sources of this commit. That run ended SIGNOFF FAIL only because exact_corners, still on
+the pending list then, passed at every corner; the row has since been taken off the list.
 
-| Row | Figure | Limit | tt | Other corners run | Status |
-|---|---|---|---|---|---|
-| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 55 | 252 at ss_hot and ss_cold, 33 at ff_cold | missed at ss, pending |
-| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.149 | 0.354 at ss_hot, 0.401 at ss_cold, 0.055 at ff_cold | missed at ss, pending |
-| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.454 | 0.624 at ss_hot, 0.717 at ss_cold, 0.339 at ff_cold | met |
-| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0 | 0 at every corner | met |
-| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | no figure | | frames wrong in the whole circuit, pending |
-| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | no figure (2 whole pulses) | | frames wrong in the whole circuit, pending |
-| even_taps | taps.dnl_lsb, 20 mismatch samples | ≤ 0.3 LSB | 0.0035 without mismatch | | the 20 samples not run yet |
-| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | no figure | | needs whole frames, pending |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.599 | 3.42 at ff_cold | missed at ff, pending |
-| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.454 | | met at tt |
-| voice_sndr, model_agree, logic and flow rows | | | | | not built yet, pending |
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 54 | 252 | 252 | 36 | missed at ss, pending |
+| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.137 | 0.424 | 0.417 | 0.057 | missed at ss, pending |
+| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.448 | 0.615 | 0.708 | 0.333 | met |
+| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0 | 0 | 0 | 0.020 | met |
+| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.057 | | | | met |
+| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.034 | 0.206 | 0.217 | 0.040 | met |
+| even_taps | taps.dnl_lsb, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.121 (worst sample) | | | | met |
+| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.108 | | | | met on the transistors; the logic's current is not in it yet |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.460 | 0.199 | 0.199 | 2.37 | missed at ff_cold, pending |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.452 | 0.620 | 0.708 | 0.344 | met |
+| voice_sndr, model_agree, logic and flow rows | | | | | | | not built yet, pending |
 
-The wake runs come from `signoff sim signoff/tapline.toml wake --corner tt` (and the other three
-corners), the sleep figures from `sleep --corner tt` and `--corner ff_cold` (both
-at 85 °C), the reset figure from `reset --corner tt` and the tap linearity from
-`taps --corner tt --samples 0`. The locked vctrl is 0.953 V at tt (trim search of the taps
-and reset testbenches) against 0.955 V after wake. These runs were made before the clock
-filter ahead of the logic was added, which moves pfd_en one cycle later.
+The three widths of pulses_typ at tt are 2064.13, 3039.07 and 1056.17 LSB for the codes 2064,
+3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.942 V in the
+reference frame. The pulses runs start from the trimmed vctrl: 0.940 V at tt, 1.010 V at
+ss_hot, 1.098 V at ss_cold and 0.910 V at ff_cold.
+
+What is open on the transistors:
+
+- At ss the line settles about 0.42 LSB short of one period, a static phase error of which the
+  pump's offset explains about half (doc/failures/).
+- In power-down vbn sits at vdd and vbp at 0, so every stage and tap buffer leaks through one
+  off device of minimum length: 2.37 µA at ff_cold and 85 °C.
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
-The pulses run at tt gave two whole pulses of 45.5 and 136 cycles, because d_cosim gave the
-logic some clock edges twice. The top cell now filters the logic's clock inputs (see the note
-on wrong frames in doc/failures/), but the pulse testbenches have not been rerun since, so the
-pulse rows have no figure yet.
+The plot is drawn by `python3 -m pwm.plot` from the wake deck at tt of the same full run (`make` draws it again from `signoff sim ... wake --corner tt`, which runs the same deck).
 
-The block testbenches (line_bias, pfd_pump, mux_combiner) carry no rows. Their main figures
-at tt, from the schematic, are:
+The block testbenches (line_bias, pfd_pump, mux_combiner) carry no rows and are not run by
+`signoff run`. Their main figures at tt, from the schematic, are:
 
-| Block | Figure | tt |
-|---|---|---|
-| delay_line, replica_bias | line delay at vctrl = vdd and vctrl = 0 | 17.9 ns, 121 ns |
-| delay_line, replica_bias | delay slope at lock, vbn and vbp time constants | 84 ns/V, 7.7 ns, 7.3 ns |
-| pfd, charge_pump | Icp up and dn at 1.05 V, reset pulse, static offset | 4.69 µA, 4.96 µA, 326 ps, −63 ps |
-| tap_mux, edge_combiner | tap spread over 32 taps, width spread over codes | 0.07 ps, 0.40 ps |
+| Block | Figure | tt | Run |
+|---|---|---|---|
+| delay_line, replica_bias | line delay at vctrl = vdd and vctrl = 0 | 17.5 ns, 115 ns | line_bias, after the aux buffer change |
+| delay_line, replica_bias | delay slope at lock, vbn and vbp time constants | 84 ns/V, 7.8 ns, 7.4 ns | line_bias, after the aux buffer change |
+| delay_line, replica_bias | line and bias current at lock | 38 µA, 61 µA | line_bias, after the aux buffer change |
+| pfd, charge_pump | Icp up and dn at 1.05 V, reset pulse, static offset | 4.69 µA, 4.96 µA, 326 ps, −63 ps | pfd_pump, earlier commit |
+| tap_mux, edge_combiner | tap spread over 32 taps, width spread over codes | 0.07 ps, 0.40 ps | mux_combiner, earlier commit |
+
+`signoff sim signoff/tapline.toml BENCH --corner tt` runs one of them at one corner.
 
 ## Run times
 
-Every testbench runs on one thread. The whole circuit takes about 16 s of CPU per clock cycle at
-tt (a 70-cycle wake run took 1,133 s with KLU), far over the 2 s that the plan allowed, so a
-whole `signoff run` takes over two hours on 8 cores. The note on whole-circuit run time in
-doc/failures/ gives the causes.
+Every testbench runs on one thread. The whole circuit takes about 5.4 s of CPU per clock cycle
+at tt (the wake deck, 257 cycles, in 23 min of the full run), against the 2 s that the plan
+allowed. The note on whole-circuit run time in doc/failures/ gives the causes and what brought
+it down from 16 s. The sign-off stage of the full run took 51 min of wall time on 8 cores,
+against the 30-minute aim.
 
-| Testbench | Form | Cycles of the whole circuit | Wall time at tt, one thread |
+| Testbench | Form | Cycles of the whole circuit | Wall time in the full run, per corner |
 |---|---|---|---|
-| wake | deck | 257 | 74 min (17 s per cycle) |
-| pulses_typ | deck | 435 | not finished when this table was written (about 2 h at 17 s per cycle) |
-| pulses | command, trim search then whole circuit | 302 | 93 min |
-| reset | command, trim search then whole circuit | 40 | 14 min |
-| sleep | deck, at 85 °C | 91 | 22 min |
-| taps | command, line and bias only | none | 4 min a sample |
+| wake | deck | 257 | 20 to 23 min |
+| pulses_typ | deck, tt only | 435 | 40 min |
+| pulses | command, trim search then whole circuit | 302 | 27 to 29 min |
+| reset | command, trim search then whole circuit | 40 | 4 to 5 min |
+| sleep | deck, at 85 °C | 91 | 4 to 5 min |
+| taps | command, line and bias only, 20 samples at tt | none | 2 min a sample |
 
 These times were taken with eight runs sharing the 8 cores.
 
