@@ -2,15 +2,15 @@
 
 * ENABLE
 * The pulls are driven two and three gates after the switches, so the legs open first.
-Xen1_p en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xen1_p en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 Xen1_n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xen2_p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xen2_p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 Xen2_n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xen3_p en_db en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xen3_p en_db en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 Xen3_n en_db en_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DEGENERATED LEG
-Xdeg_sw deg_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
+Xdeg_sw deg_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
 Xdeg_diode0 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
 Xdeg_diode1 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
 Xdeg_diode2 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
@@ -19,7 +19,7 @@ Xdeg deg_mirror vctrl deg_src vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.2
 Xdeg_r deg_src vss vss sky130_fd_pr__res_high_po_0p35 l=21
 
 * VBN DIODE
-Xmirror_sw mirror_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
+Xmirror_sw mirror_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
 Xmirror0 vbn deg_mirror mirror_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five times the degenerated leg
 Xmirror1 vbn deg_mirror mirror_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five times the degenerated leg
 Xmirror2 vbn deg_mirror mirror_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ five times the degenerated leg
@@ -50,7 +50,7 @@ Xdiode_n_sw diode_n_src bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.
 * MINIMUM LEG
 * The enabled bias never falls below this current, so at vctrl = 0 the line still passes
 * the clock at every corner while the longest delay stays above 1.3 periods at ff_cold.
-Xmin_sw min_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xmin_sw min_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xmin_r min_top vbn vss sky130_fd_pr__res_high_po_0p35 l=121
 
 * VBP REPLICA
@@ -63,7 +63,7 @@ Xreplica_n4 vbp vbn replica_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0
 Xreplica_n5 vbp vbn replica_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the line's starving nMOS
 Xreplica_n6 vbp vbn replica_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the line's starving nMOS
 Xreplica_sw replica_src bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
-Xdiode_p_sw diode_p_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
+Xdiode_p_sw diode_p_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, negligible drop
 Xdiode_p0 vbp vbp diode_p_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as the line's starving pMOS
 Xdiode_p1 vbp vbp diode_p_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as the line's starving pMOS
 Xdiode_p2 vbp vbp diode_p_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as the line's starving pMOS
@@ -73,7 +73,7 @@ Xdiode_p5 vbp vbp diode_p_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1
 Xdiode_p6 vbp vbp diode_p_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as the line's starving pMOS
 
 * POWER-DOWN PULLS
-Xpull_n vbn en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xpull_n vbn en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xpull_p vbp en_db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DECOUPLING

@@ -5,7 +5,7 @@ Xp y on_b a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.2
 
 .subckt tap_mux_inv a y vdd vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice n for mobility
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice n for mobility
 .ends
 
 .subckt tap_mux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 out vdd vss
@@ -70,7 +70,7 @@ Xroot3 group3 sum shi3 shi3_b vdd vss tap_mux_gate
 
 * OUTPUT BUFFER
 Xsum_n sum_b sum vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ light load on the tree
-Xsum_p sum_b sum vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice n for mobility
+Xsum_p sum_b sum vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice n for mobility
 Xout_n out sum_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ fan-out of two
-Xout_p out sum_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ sharp clock into the reset flop
+Xout_p out sum_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ sharp clock into the reset flop
 .ends
