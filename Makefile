@@ -4,11 +4,21 @@ CONFIG := signoff/tapline.toml
 JOBS ?= $(shell nproc)
 SIM := $(BUILD)/signoff
 
-.PHONY: all rtl demo test unit signoff clean
+.PHONY: all rtl layout demo test unit signoff clean
 
 all: rtl demo
 
 rtl: $(VVP)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(BUILD)/layout/delay_line.gds $(BUILD)/layout/replica_bias.gds
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	test -s $@
 
 $(VVP): rtl/tapline_ctrl.sv
 	mkdir -p $(dir $@)

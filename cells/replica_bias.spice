@@ -15,7 +15,7 @@ Xdeg_diode0 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as
 Xdeg_diode1 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
 Xdeg_diode2 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
 Xdeg_diode3 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
-Xdeg deg_mirror vctrl deg_src vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, sets the lock near 1 V
+Xdeg deg_mirror vctrl deg_src vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets the lock between 0.85 and 1.1 V over the corners
 Xdeg_r deg_src vss vss sky130_fd_pr__res_high_po_0p35 l=21
 
 * VBN DIODE
