@@ -15,7 +15,7 @@ Xdeg_diode0 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as
 Xdeg_diode1 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
 Xdeg_diode2 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
 Xdeg_diode3 deg_mirror deg_mirror deg_top vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide, leaves headroom at vctrl = vdd
-Xdeg deg_mirror vctrl deg_src vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets the lock between 0.85 and 1.1 V over the corners
+Xdeg deg_mirror vctrl deg_src vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ sets the lock between 0.77 and 0.98 V over the corners
 Xdeg_r deg_src vss vss sky130_fd_pr__res_high_po_0p35 l=21
 
 * VBN DIODE
@@ -77,11 +77,9 @@ Xpull_n vbn en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.121
 Xpull_p vbp en_db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DECOUPLING
-Xcap_n0 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 1.1 pF in all at the lock voltage
-Xcap_n1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 1.1 pF in all at the lock voltage
-Xcap_n2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 1.1 pF in all at the lock voltage
-Xcap_n3 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 1.1 pF in all at the lock voltage
-* vbp sits only about 1 V below vdd, where a pMOS gate is barely inverted, so it gets a MIM capacitor.
-Xcap_p vbp vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.1 pF
+* The line's own starving gates hold about 1.1 pF on vbn and 2.2 pF on vbp to their rails,
+* so vbn gets only a little more and vbp none, which keeps both poles under 10 ns.
+Xcap_n0 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 0.55 pF in all at the lock voltage
+Xcap_n1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 0.55 pF in all at the lock voltage
 
 .ends

@@ -98,7 +98,7 @@ lappend row_n {tap vss}
 
 # min_r is five straight segments in series, so the cell stays low.
 set row_r {}
-lappend row_r {tap vss} {nfet deg 2 2 deg_src vctrl deg_mirror} {tap vss}
+lappend row_r {tap vss} {nfet deg 1.5 2 deg_src vctrl deg_mirror} {tap vss}
 lappend row_r {res deg_r 21 deg_src vss}
 lappend row_r {res min_r0 24.2 min_top min_r1}
 lappend row_r {res min_r1 24.2 min_r2 min_r1}
@@ -109,7 +109,7 @@ lappend row_r {tap vss}
 
 set row_c {}
 lappend row_c {tap vss}
-for {set index 0} {$index < 4} {incr index} {
+for {set index 0} {$index < 2} {incr index} {
     lappend row_c [list nfet cap_n$index 5 7.5 vss vbn vss]
 }
 lappend row_c {tap vss}
@@ -148,7 +148,6 @@ foreach row [list $array_p $row_p $row_n $row_r $row_c] {
         }
     }
 }
-device cap_p sky130_fd_pr__cap_mim_m3_1 w 24 l 24
 
 # PINS
 # A pin is {net direction x_low x_high y}. Up pins rise to the channel above their row and
@@ -270,12 +269,9 @@ proc channel_height {row direction strip} {
 
 # FLOORPLAN
 # The arrays stack on the right of the spines. On their left the degeneration and the
-# resistors sit beside the MIM, over a row of the nMOS capacitors.
+# resistors sit over the row of nMOS capacitors, both ending at the spines.
 set spine_order {vss vbn deg_mirror min_top vdd vbp deg_top mirror_top en_b en_d en_db bias_en}
 set spine_pitch 1.0
-set left_edge 45.0
-set spine_x0 [expr {$left_edge + 1.5}]
-set right_edge [expr {$spine_x0 + [llength $spine_order] * $spine_pitch + 0.5}]
 
 proc row_width {row} {
     global gap
@@ -283,6 +279,10 @@ proc row_width {row} {
     foreach item $row { set width [expr {$width + $gap + [item_width $item]}] }
     return $width
 }
+
+set left_edge [expr {max([row_width $row_c], [row_width $row_r])}]
+set spine_x0 [expr {$left_edge + 1.5}]
+set right_edge [expr {$spine_x0 + [llength $spine_order] * $spine_pitch + 0.5}]
 
 set y 0.0
 foreach {row well} [list $row_n p $row_p n $array_p n] {
@@ -300,14 +300,6 @@ lassign [place_row $row_c [expr {$left_edge - [row_width $row_c]}] $row_y left p
 set row_y [expr {$top + [channel_height $row_c up 0] + 0.4 + [channel_height $row_r down 0]}]
 set resistor_x [expr {$left_edge - [row_width $row_r]}]
 place_row $row_r $resistor_x $row_y left p 0
-
-set mim_bbox [bbox_of cap_p]
-set mim_x [expr {$resistor_x - 1.0 - ([lindex $mim_bbox 2] - [lindex $mim_bbox 0])}]
-set mim_y [expr {$cell_top - 1.0 - ([lindex $mim_bbox 3] - [lindex $mim_bbox 1])}]
-select cell cap_p
-move to [um $mim_x] [um $mim_y]
-select clear
-set mim_bbox [bbox_of cap_p]
 
 # STUBS AND TRACKS
 set track_spans [dict create]
@@ -336,7 +328,7 @@ dict for {key span} $track_spans {
 }
 set spine_x [dict create]
 dict for {net tracks} $spine_tracks {
-    if {[llength $tracks] > 1 || [lsearch {vdd vbp} $net] >= 0} {
+    if {[llength $tracks] > 1} {
         set index [lsearch $spine_order $net]
         if {$index < 0} { error "net $net needs a spine" }
         dict set spine_x $net [expr {$spine_x0 + $index * $spine_pitch}]
@@ -368,24 +360,6 @@ foreach first $segments {
         }
     }
 }
-
-# MIM PLATES
-# The generator brings the bottom plate up to fourth metal in a strip at its right edge, so
-# the top plate leaves over the top edge to clear that strip. The plate centre lies 12.93 um
-# and 12.2 um from the corner of the generator's fixed box.
-set mim_origin_x [expr {[lindex $mim_bbox 0] + 12.93}]
-set mim_origin_y [expr {[lindex $mim_bbox 1] + 12.2}]
-set vdd_x [dict get $spine_x vdd]
-set vbp_x [dict get $spine_x vbp]
-set plate_y $mim_origin_y
-rect m4 [expr {$mim_origin_x + 12.43}] [expr {$plate_y - 0.4}] [expr {$vdd_x + 0.25}] [expr {$plate_y + 0.4}]
-via via3 $vdd_x $plate_y 0.4
-set lead_y [expr {$mim_origin_y + 13.0}]
-rect m4 [expr {$mim_origin_x - 1.0}] [expr {$mim_origin_y + 11.0}] [expr {$mim_origin_x + 1.0}] [expr {$lead_y + 0.4}]
-rect m4 [expr {$mim_origin_x - 1.0}] [expr {$lead_y - 0.4}] [expr {$vbp_x + 0.25}] [expr {$lead_y + 0.4}]
-via via3 $vbp_x $lead_y 0.4
-dict lappend spine_tracks vdd $plate_y
-dict lappend spine_tracks vbp $lead_y
 
 # SPINES AND LABELS
 dict for {net x} $spine_x {
