@@ -1,8 +1,8 @@
 .subckt delay_line_stage in out vbn vbp vdd vss
-Xstarve_p pull_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide for headroom, area for matching
+Xstarve_p pull_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ two bias units, for the drawn node loads; area for matching
 Xswitch_p out in pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, the starving device sets the current
 Xswitch_n out in pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xstarve_n pull_down vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ area for matching
+Xstarve_n pull_down vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two bias units, for the drawn node loads; area for matching
 .ends
 
 .subckt delay_line_buffer in out vdd vss
