@@ -12,8 +12,9 @@ Xref_buf refsrc 0 0 vbuf vbuf ref sky130_fd_sc_hd__clkbuf_4
 Xfb_buf fbsrc 0 0 vbuf vbuf fb sky130_fd_sc_hd__clkbuf_4
 Xen_buf ensrc 0 0 vbuf vbuf en sky130_fd_sc_hd__buf_2
 Xpd_buf pdsrc 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_2
+Xbias_en_buf vbuf 0 0 vbuf vbuf bias_en sky130_fd_sc_hd__buf_2
 Xpfd ref fb en up upb dn dnb slip vdd 0 pfd
-Xpump up upb dn dnb pd slip vctrl vbn vbp vdd 0 charge_pump
+Xpump up upb dn dnb bias_en pd slip vctrl vbn vbp vdd 0 charge_pump
 Xbias vbn vbp vbias line_bias
 Cw_ref ref 0 10f
 Cw_fb fb 0 10f
@@ -32,7 +33,8 @@ Xupb_inv upsrc 0 0 vbuf vbuf upb sky130_fd_sc_hd__inv_1
 Xup_inv upb 0 0 vbuf vbuf up sky130_fd_sc_hd__inv_1
 Xdnb_inv dnsrc 0 0 vbuf vbuf dnb sky130_fd_sc_hd__inv_1
 Xdn_inv dnb 0 0 vbuf vbuf dn sky130_fd_sc_hd__inv_1
-Xpump up upb dn dnb 0 0 vctrl vbn vbp vdd 0 charge_pump
+Xbias_en_buf vbuf 0 0 vbuf vbuf bias_en sky130_fd_sc_hd__buf_2
+Xpump up upb dn dnb bias_en 0 0 vctrl vbn vbp vdd 0 charge_pump
 Xbias vbn vbp vbias line_bias
 .ends static_pump
 

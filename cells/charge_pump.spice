@@ -1,20 +1,60 @@
-.subckt charge_pump up upb dn dnb pd slip vctrl vbn vbp vdd vss
+.subckt charge_pump_gate a b on on_b vdd vss
+Xn a on b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ conducts near the low lock voltages
+Xp a on_b b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ carries Icp where vdd - vctrl leaves the nMOS no overdrive (ss_cold)
+.ends
+
+.subckt charge_pump_buffer plus minus out bias_en vbn vdd vss
+* Five-transistor OTA in unity gain. The nMOS pair follows every corner's lock voltage at
+* 1.62 V, where a pMOS pair runs out of headroom.
+Xin_p mirror plus tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ near weak inversion for gm, area for a 5 mV offset
+Xin_n out minus tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ near weak inversion for gm, area for a 5 mV offset
+Xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for the pair's headroom, long for gain
+Xload_o out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for the pair's headroom, long for gain
+* The buffer sinks or sources Iup - Idn whenever both legs steer into the dummy node, and the
+* offset that this costs is what the drains carry onto vctrl at each switch, so the tail runs
+* at three units, the most that the 10 uA budget allows.
+Xtail0 tail vbn tail_sw vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving unit
+Xtail1 tail vbn tail_sw vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving unit
+Xtail2 tail vbn tail_sw vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving unit
+Xtail_sw tail_sw bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ open in power-down, where vbn sits at vdd
+.ends
+
+.subckt charge_pump up upb dn dnb bias_en hold slip vctrl vbn vbp vdd vss
+
+* ENABLE
+* The sources follow bias_en, not hold: vbn and vbp sit at the rails until the bias is on.
+Xen_p en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+Xen_n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * CLAMP
-Xclamp_gate pd slip vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
+Xclamp_gate hold slip vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
 Xclamp vctrl run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ C_loop to vdd well within a cycle
 
-* UP LEG
-* Any drop across a switch degenerates its source, so the switches are wide enough to match the legs.
-* The half-size dummies on up and dnb take back the switch charge that would reach vctrl through the sources.
-Xup_switch up_mid upb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ low drop, sets Iup against Idn
-Xup_dummy up_mid up up_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ half of the switch
-Xup_source vctrl vbp up_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one starving pMOS unit, G about 0.1
+* UP SOURCE
+* Two separate units on each side: a device of twice the width does not carry twice the current
+* of one unit (narrow-width effect), and the bias diodes are units.
+Xup_enable0 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch, which carries seven units
+Xup_enable1 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch
+Xup_source0 up_drain vbp up_top vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ a unit and 7.5 %, which makes up the Vsd that it lacks against the diode at lock
+Xup_source1 up_drain vbp up_top vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ as up_source0
 
-* DOWN LEG
-Xdn_switch dn_mid dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ sets Idn against Iup
-Xdn_dummy dn_mid dnb dn_mid vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ half of the switch
-Xdn_source vctrl vbn dn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving nMOS unit, G about 0.1
+* DOWN SOURCE
+Xdn_enable0 dn_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ a fifth of the vbn diodes' switch, which carries five units
+Xdn_enable1 dn_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ a fifth of the vbn diodes' switch
+Xdn_source0 dn_drain vbn dn_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving nMOS unit
+Xdn_source1 dn_drain vbn dn_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in all, G about 0.1
+
+* STEERING
+* Each source always conducts, into vctrl or into the dummy node that the buffer holds at
+* vctrl, so its drain never moves. All four pairs load up, upb, dn and dnb alike.
+Xup_on up_drain vctrl up upb vdd vss charge_pump_gate
+Xup_off up_drain dummy upb up vdd vss charge_pump_gate
+Xdn_on dn_drain vctrl dn dnb vdd vss charge_pump_gate
+Xdn_off dn_drain dummy dnb dn vdd vss charge_pump_gate
+
+* DUMMY NODE
+Xbuffer vctrl dummy dummy bias_en vbn vdd vss charge_pump_buffer
+Xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds the node through each switch edge and sets the buffer's pole
 
 * LOOP CAPACITOR
 Xloop_cap1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF, 4 pF at most in all at cap high

@@ -10,16 +10,12 @@ Xhold pdb rstb vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
 Xclock_gate clk pdb vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
 
 * CONTROL LOGIC
-Ain_bridge [gclk t8 t24 rstb pd code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] [r_gclk r_t8 r_t24 d_rstb d_pd d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tapline_to_logic
+Ain_bridge [gclk t8 t24 rstb pd code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] [d_gclk d_t8 d_t24 d_rstb d_pd d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tapline_to_logic
 Acontrol [d_gclk d_t8 d_t24 d_rstb d_pd d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [d_bias_en d_line_en d_pfd_en d_set_win d_rst_win d_slo7 d_slo6 d_slo5 d_slo4 d_slo3 d_slo2 d_slo1 d_slo0 d_shi3 d_shi2 d_shi1 d_shi0 d_frame] null tapline_logic
 Aout_bridge [d_bias_en d_line_en d_pfd_en d_set_win d_rst_win d_slo7 d_slo6 d_slo5 d_slo4 d_slo3 d_slo2 d_slo1 d_slo0 d_shi3 d_shi2 d_shi1 d_shi0 d_frame] [l_bias_en l_line_en l_pfd_en l_set_win l_rst_win l_slo7 l_slo6 l_slo5 l_slo4 l_slo3 l_slo2 l_slo1 l_slo0 l_shi3 l_shi2 l_shi1 l_shi0 l_frame] tapline_from_logic
 * One threshold at half the supply: an adc_bridge with a band between in_low and in_high gives an
 * unknown state whenever a timepoint falls inside it, and Icarus takes 0 to x to 1 as two rising
-* edges. The inertial buffers also swallow any clock pulse shorter than 0.3 ns.
-Agclk_filter r_gclk d_gclk tapline_clock_filter
-At8_filter r_t8 d_t8 tapline_clock_filter
-At24_filter r_t24 d_t24 tapline_clock_filter
-.model tapline_clock_filter d_buffer rise_delay=300p fall_delay=300p inertial_delay=true
+* edges.
 .model tapline_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/tapline_ctrl.vvp"]
 .model tapline_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model tapline_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
@@ -49,9 +45,13 @@ Xbias vctrl bias_en vbn vbp vdd vss replica_bias
 Xline clk line_en vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref fb t8 t24 vdd vss delay_line
 Xline_wires clk line_en vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref fb t8 t24 vdd vss delay_line_wires
 Xpfd ref fb pfd_en up upb dn dnb slip vdd vss pfd
-Xpump up upb dn dnb hold slip vctrl vbn vbp vdd vss charge_pump
+Xpump up upb dn dnb bias_en hold slip vctrl vbn vbp vdd vss charge_pump
 Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 mux_out vdd vss tap_mux
 Xmux_wires tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 mux_out vdd vss tap_mux_wires
 Xcombiner ref set_win mux_out rst_win hold pwm vdd vss edge_combiner
-Xtop_wires vctrl up upb dn dnb slip mux_out set_win rst_win slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 bias_en line_en pfd_en hold gclk vss tapline_wires
+
+* FB BALANCE
+* The combiner's set flop is clocked by ref, so fb clocks an equal flop whose data stays low.
+Xfb_balance fb vss hold fb_balance_q vdd vss edge_combiner_flop
+Xtop_wires vctrl up upb dn dnb slip ref fb mux_out set_win rst_win slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 bias_en line_en pfd_en hold gclk vss tapline_wires
 .ends tapline

@@ -1,4 +1,4 @@
-.subckt tapline_wires vctrl up upb dn dnb slip mux_out set_win rst_win slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 bias_en line_en pfd_en hold gclk vss
+.subckt tapline_wires vctrl up upb dn dnb slip ref fb mux_out set_win rst_win slo0 slo1 slo2 slo3 slo4 slo5 slo6 slo7 shi0 shi1 shi2 shi3 bias_en line_en pfd_en hold gclk vss
 
 * LOOP
 Cw_vctrl vctrl vss 15f
@@ -7,6 +7,10 @@ Cw_upb upb vss 8f
 Cw_dn dn vss 8f
 Cw_dnb dnb vss 8f
 Cw_slip slip vss 8f
+
+* REF TO COMBINER, FB TO ITS BALANCE
+Cw_ref ref vss 10f
+Cw_fb fb vss 10f
 
 * MUX TO COMBINER
 Cw_mux_out mux_out vss 15f
