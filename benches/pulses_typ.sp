@@ -5,6 +5,7 @@ tapline exact pulses at the typical corner after wake and lock
 .include cells/wires/tapline_wires.spice
 .include benches/common/drive.spice
 .include benches/common/codes.spice
+.include benches/common/transient.spice
 
 * Frames start at the 11th clock edge after release and every 128 cycles after it. The
 * first frame runs while the loop locks, then come the ref, high and low frames.
@@ -19,11 +20,7 @@ Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 .control
 save v(pd) v(pwm) v(xdut.vctrl) i(vdd)
-* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
-* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
-set xtrtol=7
-* A 100 ps maximum step: with 200 ps, single line delays came out up to 0.15 LSB off.
-tran 100p 16992n 0 100p
+tran $&edge_step 16992n 0 $&edge_step
 set wr_singlescale
 set wr_vecnames
 wrdata pulses_typ.txt v(pd) v(pwm) v(xdut.vctrl) i(vdd)

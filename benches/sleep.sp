@@ -5,6 +5,7 @@ tapline power-down current entered from a running loop
 .include cells/wires/tapline_wires.spice
 .include benches/common/drive.spice
 .include benches/common/codes.spice
+.include benches/common/transient.spice
 
 .param period=39.0625n
 .param t_sleep={60.25*period}
@@ -19,11 +20,7 @@ Vpd pd_source 0 pwl(0 0 {t_sleep} 0 {t_sleep+200p} {vdd})
 
 .control
 save v(pd) v(xdut.xline.n0) i(vdd)
-* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
-* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
-set xtrtol=7
-* A 200 ps maximum step: the figure is an average or a coarse ratio, not one edge's time.
-tran 100p 3555n 0 200p
+tran $&average_step 3555n 0 $&average_step
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.txt v(pd) v(xdut.xline.n0) i(vdd)

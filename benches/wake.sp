@@ -5,6 +5,7 @@ tapline wake and lock from power-down
 .include cells/wires/tapline_wires.spice
 .include benches/common/drive.spice
 .include benches/common/codes.spice
+.include benches/common/transient.spice
 
 .param period=39.0625n
 .param t_release={5.75*period}
@@ -22,11 +23,7 @@ Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 .control
 save v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) i(vdd)
-* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
-* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
-set xtrtol=7
-* A 100 ps maximum step: with 200 ps, single line delays came out up to 0.15 LSB off.
-tran 100p 10053n 0 100p
+tran $&edge_step 10053n 0 $&edge_step
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) i(vdd)

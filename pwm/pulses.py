@@ -27,6 +27,7 @@ def whole_circuit(env, title, bench):
         project_file("cells/wires/tapline_wires.spice"),
         project_file("benches/common/drive.spice"),
         project_file("benches/common/codes.spice"),
+        project_file("benches/common/transient.spice"),
         f".param period={PERIOD}",
         bench,
         ".end",
@@ -57,11 +58,7 @@ Vpd pd_source 0 0
 
 .control
 save v(pwm) v(xdut.vctrl)
-* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
-* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
-set xtrtol=7
-* A 100 ps maximum step: with 200 ps, single line delays came out up to 0.15 LSB off.
-tran 100p {STOP_CYCLES * PERIOD} 0 100p
+tran $&edge_step {STOP_CYCLES * PERIOD} 0 $&edge_step
 set wr_singlescale
 set wr_vecnames
 wrdata pulses.txt v(pwm) v(xdut.vctrl)

@@ -24,11 +24,7 @@ Vpd pd_source 0 0
 
 .control
 save v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)
-* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
-* The bridges and d_cosim integrate nothing, so the standard 7 of the block benches is kept.
-set xtrtol=7
-* A 200 ps maximum step: the figure is an average or a coarse ratio, not one edge's time.
-tran 100p {STOP_CYCLES * PERIOD} 0 200p
+tran $&average_step {STOP_CYCLES * PERIOD} 0 $&average_step
 set wr_singlescale
 set wr_vecnames
 wrdata reset.txt v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)
