@@ -1,10 +1,11 @@
 BUILD := build
+PDK_ROOT ?= /opt/pdk
 VVP := $(BUILD)/rtl/tapline_ctrl.vvp
 CONFIG := signoff/tapline.toml
 JOBS ?= $(shell nproc)
 SIM := $(BUILD)/signoff
 
-.PHONY: all rtl layout demo test unit signoff clean
+.PHONY: all rtl layout demo test unit signoff convergence crossings clean
 
 all: rtl demo
 
@@ -33,12 +34,30 @@ demo: rtl
 unit:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+	signoff run -j $(JOBS) signoff/delay_line.toml
+	signoff run -j $(JOBS) signoff/replica_bias.toml
 	signoff run -j $(JOBS) $(CONFIG)
 
 test: rtl unit signoff
+
+# Transient settings of the loop against a 25 ps, trtol 1 reference, at tt and ss_hot (outside CI)
+CONVERGENCE := $(BUILD)/convergence
+convergence: rtl
+	signoff sim benches/convergence/convergence.toml loop loop_trtol1 loop_reference --corner tt,ss_hot -j $(JOBS) --out $(CONVERGENCE)
+	for corner in tt:1.8 ss_hot:1.62; do \
+	  name=$${corner%:*}; vdd=$${corner#*:}; \
+	  for candidate in loop loop_trtol1; do \
+	    echo "$$name $$candidate against loop_reference"; \
+	    python3 -m pwm.convergence $$vdd $(CONVERGENCE)/spec/loop_reference/$$name/loop.txt $(CONVERGENCE)/spec/$$candidate/$$name/loop.txt || exit 1; \
+	  done; \
+	done
+
+# Block testbenches at the crossed corners (outside CI)
+crossings: rtl
+	signoff run benches/crossings/crossings.toml -j $(JOBS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

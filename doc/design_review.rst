@@ -140,3 +140,78 @@ Second review
      - The logic's active current from the routed netlist at typical is to be added to
        supply_ma before it is printed.
      - not built yet, because the flow does not exist yet
+
+Review of the corner revision
+-----------------------------
+
+The first whole circuit missed the locked rows at ss (the line settled about 0.4 LSB short)
+and the power-down row at ff_cold (2.37 uA). The revised plan was read once more, against the
+first-cut netlists, and the whole change was read again after it was built. Nothing was
+simulated in either reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The detector and pump alone explain only about half of the static error at ss_hot,
+       so rebuilding the pump alone cannot meet the 0.25 LSB window there.
+     - wake rows stay failed at ss
+     - The error was traced term by term before anything was rebuilt: pump charge at
+       equal edges, up and dn on-times, ref and fb skew, transient settings. The loop
+       testbench prints each term, and the note on static phase error gives the budget.
+     - loop testbench (settled_error_lsb, ref_fb_skew_ps, up_width_ps, dn_width_ps), pump
+       testbench (offset_ps) at every corner, wake at every corner
+   * - C2
+     - Up and dn matched within 10 % give 60 ps over a 600 ps reset, the whole pump budget,
+       and a 15 mV buffer offset adds about 36 ps.
+     - uses the static budget twice over
+     - Up and dn within 5 % at the locked vctrl of every corner, buffer offset under 5 mV
+       (3 sigma).
+     - rows pump_match (every corner), pump_offset, pump_offset_mismatch and
+       buffer_offset_mismatch (20 samples)
+   * - C3
+     - A five-transistor OTA with a pMOS pair cannot reach the lock voltages, and an nMOS
+       pair with narrow loads floors near 0.9 V.
+     - dummy node not held, steering useless
+     - nMOS input pair with its tail on vbn and wide 16/2 um loads.
+     - rows buffer_range and buffer_phase_margin (pump testbench, every corner)
+   * - C4
+     - A four times smaller step can cost 8 to 12 s a cycle, and a 10 us relock gap is
+       100,000 timepoints at 100 ps.
+     - CI time
+     - Convergence runs at tt and ss_hot decide the step; the relock gap is 2 us, the time
+       vctrl takes to reach its floor with dn held.
+     - make convergence (note on transient settings), relock rows at ss_hot and ff_cold
+   * - C5
+     - The pump's power-down switches followed hold, so the sources would conduct hundreds
+       of microamps in series for the cycles between the release of pd and bias_en.
+     - crowbar at each wake
+     - The sources and the buffer's tail follow bias_en; every leg of the pump and the
+       buffer is open in power-down.
+     - sleep at 85 C at every corner, wake
+   * - C6
+     - ref carries the combiner's set flop and its wire and fb carries no equal load, which
+       skews the detector's inputs.
+     - static error
+     - fb clocks an equal flop whose data stays low, with an equal wire.
+     - loop testbench (ref_fb_skew_ps, within 7 ps at every corner on the schematic)
+   * - C7
+     - pfet_01v8 at L = 0.15 um leaks about 57 nA per micrometre at ff and 85 C, so the
+       stage switches and tap buffers that stand off against vdd in power-down drew 2.37 uA.
+     - breaks the power-down row at ff_cold
+     - Every pMOS that stands off against vdd in power-down is drawn at L = 0.2 um.
+     - sleep at 85 C at every corner (0.297 uA at ff_cold on the schematic)
+   * - C8
+     - The sign-off transient settings (100 ps, trtol 7, bypass) put the settled error at
+       ss_hot 0.055 LSB more negative than a 25 ps, trtol 1 reference, and single delays at
+       tt up to 0.05 LSB off.
+     - fails the 0.03 LSB agreement that the settings need
+     - The settings are chosen from make convergence on the loop testbench at tt and
+       ss_hot, and written once, in the include that every whole-circuit testbench reads.
+     - make convergence (note on transient settings)

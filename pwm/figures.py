@@ -93,3 +93,21 @@ def tap_linearity(node_rises):
     dnl = steps / lsb - 1
     inl = (times - times[0]) / lsb - np.arange(33)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+def edge_delay(starts, ends):
+    """Median time from each start to the first end after it, where one follows."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    delays = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if not delays:
+        raise WaveError("no edge follows a start")
+    return float(np.median(delays))
+
+
+def mean_width(rises, falls):
+    """Mean width of the whole pulses, a rise paired with the fall after it."""
+    pulses = pulse_widths(np.asarray(rises, dtype=float), np.asarray(falls, dtype=float))
+    if not pulses:
+        raise WaveError("no whole pulse")
+    return float(np.mean([width for _, width in pulses]))

@@ -19,6 +19,10 @@ def load(name, columns):
     return waves[names[0]], {column: waves[names[i + 1]] for i, column in enumerate(columns)}
 
 
+LOOP_SETTLED = 100
+LOOP_TRACED = 40
+
+
 def supply_voltage(waves):
     return float(os.environ.get("SIGNOFF_VDD", "0")) or float(np.max(waves["pd"]))
 
@@ -26,7 +30,7 @@ def supply_voltage(waves):
 def release_time(time, pd, vdd):
     falls = crossings(time, pd, vdd / 2, rising=False)
     if len(falls) != 1:
-        raise WaveError(f"pd falls {len(falls)} times, expected once")
+        raise WaveError(f"power-down falls {len(falls)} times, expected once")
     return float(falls[0])
 
 
@@ -37,6 +41,33 @@ def wake():
     result = figures.wake_figures(crossings(time, waves["node0"], vdd / 2),
                                   crossings(time, waves["node32"], vdd / 2), release)
     result["vctrl_final"] = float(waves["vctrl"][-1])
+    return result
+
+
+def loop():
+    """Settling of the loop alone, and its mean error once settled, signed (negative: short)."""
+    time, waves = load("loop", ["hold", "node0", "node32", "vctrl", "dummy", "up", "dn", "ref", "fb", "supply"])
+    vdd = supply_voltage(waves)
+    release = release_time(time, waves["hold"], vdd)
+    node0 = crossings(time, waves["node0"], vdd / 2)
+    node32 = crossings(time, waves["node32"], vdd / 2)
+    result = figures.wake_figures(node0, node32, release, settled_from=LOOP_SETTLED)
+    start, delay = figures.line_delays(node0, node32)
+    settled = (start - release) / PERIOD >= LOOP_SETTLED
+    result["settled_error_lsb"] = float(np.mean(delay[settled] - PERIOD) / figures.LSB)
+    result["vctrl_final"] = float(waves["vctrl"][-1])
+    result["dummy_offset_mv"] = float((waves["dummy"][-1] - waves["vctrl"][-1]) * 1e3)
+
+    # terms of the static phase error over the settled cycles
+    late = time >= time[-1] - LOOP_TRACED * PERIOD
+    edges = {name: (crossings(time[late], waves[name][late], vdd / 2),
+                    crossings(time[late], waves[name][late], vdd / 2, rising=False))
+             for name in ("node0", "node32", "ref", "fb", "up", "dn")}
+    ref_delay = figures.edge_delay(edges["node0"][0], edges["ref"][0])
+    fb_delay = figures.edge_delay(edges["node32"][0], edges["fb"][0])
+    result["ref_fb_skew_ps"] = (fb_delay - ref_delay) * 1e12
+    result["up_width_ps"] = figures.mean_width(*edges["up"]) * 1e12
+    result["dn_width_ps"] = figures.mean_width(*edges["dn"]) * 1e12
     return result
 
 
@@ -75,7 +106,7 @@ def sleep():
     return {"supply_ua": current * 1e6}
 
 
-BENCHES = {"wake": wake, "pulses_typ": pulses_typ, "sleep": sleep}
+BENCHES = {"wake": wake, "loop": loop, "pulses_typ": pulses_typ, "sleep": sleep}
 
 
 def main(argv):

@@ -34,7 +34,7 @@ Cfb fb 0 6f
 """
 
 
-def search(vdd):
+def search(vdd, runs=RUNS):
     """Control lines that find the vctrl at which the line delay of the third edge is one period.
 
     Regula falsi with the Illinois rule, from runs at 0.5 V and at vdd, where the delay lies
@@ -52,7 +52,7 @@ let low_error = 0
 let high_error = 0
 let kept = 0
 let step = 0
-while step < {RUNS}
+while step < {runs}
   let vctrl_try = low
   if step eq 1
     let vctrl_try = high
@@ -103,6 +103,6 @@ def deck(env, control):
             f"{line_bench(env['vdd'])}\n.control\n{control}\n.endc\n.end\n")
 
 
-def locked_vctrl(env):
-    text = run("trim", deck(env, search(env["vdd"])), env["folder"])
+def locked_vctrl(env, runs=RUNS):
+    text = run("trim", deck(env, search(env["vdd"], runs)), env["folder"])
     return printed(text, ["vctrl_trim"])["vctrl_trim"]

@@ -102,3 +102,27 @@ def test_tap_linearity_needs_33_ordered_edges():
     times[[4, 5]] = times[[5, 4]]
     with pytest.raises(WaveError):
         figures.tap_linearity(times)
+
+
+def test_edge_delay_pairs_each_start_with_the_next_end():
+    starts = np.array([0.0, 10.0, 20.0])
+    ends = np.array([-1.0, 0.3, 10.5, 20.3])
+    assert figures.edge_delay(starts, ends) == pytest.approx(0.3)
+    assert figures.edge_delay(ends[1:], starts) == pytest.approx((9.7 + 9.5) / 2)
+
+
+def test_edge_delay_with_nothing_after_fails():
+    with pytest.raises(WaveError):
+        figures.edge_delay([5.0], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("order", [[0.2, 0.6], [0.6, 0.2]])
+def test_mean_width_of_unequal_pulses_in_either_order(order):
+    rises = np.array([1.0, 2.0])
+    falls = rises + np.array(order)
+    assert figures.mean_width(rises, falls) == pytest.approx(0.4)
+
+
+def test_mean_width_needs_a_whole_pulse():
+    with pytest.raises(WaveError):
+        figures.mean_width([3.0], [1.0])
