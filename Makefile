@@ -7,7 +7,7 @@ SIM := $(BUILD)/signoff
 
 .PHONY: all rtl layout demo test unit signoff convergence crossings clean
 
-all: rtl demo
+all: rtl layout demo
 
 rtl: $(VVP)
 
@@ -26,7 +26,7 @@ $(VVP): rtl/tapline_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # Typical wake and pulses, the three widths and the wake plot
-demo: rtl
+demo: rtl layout
 	signoff sim $(CONFIG) wake --corner tt
 	signoff sim $(CONFIG) pulses_typ --corner tt
 	python3 -m pwm.plot $(SIM)/tapline.sim.wake/spec/wake/tt/wake.txt doc/wake_lock.png
@@ -46,10 +46,10 @@ test: rtl unit signoff
 # Transient settings of the loop against a 25 ps, trtol 1 reference, at tt and ss_hot (outside CI)
 CONVERGENCE := $(BUILD)/convergence
 convergence: rtl
-	signoff sim benches/convergence/convergence.toml loop loop_trtol1 loop_reference --corner tt,ss_hot -j $(JOBS) --out $(CONVERGENCE)
+	signoff sim benches/convergence/convergence.toml loop loop_trtol1 loop_step50 loop_reference --corner tt,ss_hot -j $(JOBS) --out $(CONVERGENCE)
 	for corner in tt:1.8 ss_hot:1.62; do \
 	  name=$${corner%:*}; vdd=$${corner#*:}; \
-	  for candidate in loop loop_trtol1; do \
+	  for candidate in loop loop_trtol1 loop_step50; do \
 	    echo "$$name $$candidate against loop_reference"; \
 	    python3 -m pwm.convergence $$vdd $(CONVERGENCE)/spec/loop_reference/$$name/loop.txt $(CONVERGENCE)/spec/$$candidate/$$name/loop.txt || exit 1; \
 	  done; \

@@ -56,7 +56,8 @@ First review
      - breaks lock to one period outside the rows
      - The detector raises slip on a second ref edge while up is set, which clamps vctrl and
        clears the detector for one cycle.
-     - clock-gap relock run, not built yet
+     - relock testbench: a 2 us clock gap with pd low at ss_hot and ff_cold (rows
+       relock_cycles and relock_error)
    * - 6
      - vbn and vbp poles of 8 to 18 ns inside a loop of gain 0.5 overshoot by 1.2 to 5 LSB
        at ff_cold.
@@ -67,18 +68,19 @@ First review
      - A switch between the pump source and vctrl shares charge with a floating node every
        cycle, about 0.2 LSB of static error at ss_hot.
      - uses most of the lock window
-     - Switches sit between each source and its rail, sources have L of 0.5 um or more, fb
-       carries a dummy of the arming flop's clock load.
-     - wake (lock_error_lsb) at every corner. The pump matching testbench at ss_hot is not
-       built yet.
+     - Switches sat between each source and its rail in the first cut, sources have L of
+       0.5 um or more, fb carries a dummy of the arming flop's clock load. The rail switches
+       left a node of their own and were replaced by steering into a buffered dummy node
+       (C1 to C3 below).
+     - wake (lock_error_lsb) at every corner, pump testbench rows at every corner
    * - 8
      - A 200 to 400 ps reset path cannot hold over the corners, and long reset with
        mismatched legs costs static error.
      - costs margin
      - Reset path about 250 ps at tt, 150 ps or more at ff_cold, 600 ps or less at ss_hot,
        up and dn within 10 % at ss_hot.
-     - pfd_pump block testbench (reset_ps, pump_match_pct). The pump matching row at ss_hot
-       is not built yet.
+     - pump testbench at the trimmed vctrl of every corner (rows pump_reset_width and
+       pump_match)
    * - 9
      - The corner pulses testbench loses its trimmed vctrl when the wake sequence clamps
        vctrl.
@@ -132,7 +134,8 @@ Second review
      - The enabled bias keeps a minimum current that passes the clock at vctrl = 0 at every
        corner, with the 1.3 T range kept at ff_cold.
      - line_bias block testbench (line_delay_zero_ns, the delay at vctrl = 0, at each
-       corner). The relock run with a 10 us gap is not built yet.
+       corner), relock testbench (a 2 us gap, the time vctrl takes to reach its floor with
+       dn held, at ss_hot and ff_cold)
    * - 3
      - supply_ma covers the transistors only, so the locked current row can pass while the
        logic's current takes the total over 0.25 mA.
@@ -206,7 +209,7 @@ simulated in either reading.
        stage switches and tap buffers that stand off against vdd in power-down drew 2.37 uA.
      - breaks the power-down row at ff_cold
      - Every pMOS that stands off against vdd in power-down is drawn at L = 0.2 um.
-     - sleep at 85 C at every corner (0.297 uA at ff_cold on the schematic)
+     - sleep at 85 C at every corner (0.318 uA at ff_cold, line and bias extracted)
    * - C8
      - The sign-off transient settings (100 ps, trtol 7, bypass) put the settled error at
        ss_hot 0.055 LSB more negative than a 25 ps, trtol 1 reference, and single delays at

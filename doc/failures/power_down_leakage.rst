@@ -15,7 +15,8 @@ Every pMOS that stands off against vdd in power-down is now drawn at L = 0.2 um:
 stage switches, the output devices of the tap buffers and of the input gate, every pMOS of the
 bias, the edge combiner, the tap mux select inverters and output buffer, and the pump. The
 pass gates of the tap mux keep L = 0.15 um because both their ends rest low. The sleep
-testbench then gave 0.297 uA at ff_cold and 85 C (schematic, the logic in d_cosim).
+testbench then gave 0.297 uA at ff_cold and 85 C (schematic, the logic in d_cosim), and
+0.318 uA with the drawn line and bias extracted, in the clean-clone run that the README quotes.
 
 The longer stage switches slowed the line, and the lock voltage rose by 60 to 110 mV, up to
 1.20 V at ss_cold, where neither the pump sources nor the dummy-node buffer had headroom left.

@@ -1,0 +1,120 @@
+Static phase error of the loop
+==============================
+
+The loop settles where the net charge into C_loop over one cycle is zero, so any charge that
+the detector and pump leave at equal ref and fb edges is paid for by a phase error of
+Q / Icp. We traced the first cut's error (0.40 LSB short at ss_hot and ss_cold) term by term
+before the pump was rebuilt, and we keep the same terms as figures of the testbenches.
+
+Terms
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Term
+     - How it is measured
+     - Testbench
+   * - Net pump charge at equal edges
+     - charge into a held vctrl over four cycles, over the mean of Iup and Idn
+     - pump (offset_ps), at the corner's trimmed vctrl
+   * - Up and dn current mismatch
+     - Iup and Idn at the trimmed vctrl with the legs held on
+     - pump (match_pct)
+   * - Reset pulse
+     - up and dn pulse widths at equal edges
+     - pump (reset_ps)
+   * - Dummy-node offset
+     - dummy minus vctrl with both legs steering into the dummy node
+     - pump (buffer_offset_mv)
+   * - ref and fb skew
+     - node 0 to ref against node 32 to fb, median of the last 40 cycles
+     - loop (ref_fb_skew_ps)
+   * - Transient settings
+     - settled error against a 25 ps, trtol 1 reference
+     - make convergence
+
+Figures
+-------
+
+The figures below come from the clean-clone `make test` that the README quotes: the pump
+testbench with the drawn line and bias extracted (capacitance only) and the detector and pump on
+the schematic, at the trimmed vctrl of each corner, and the wake testbench for the whole loop.
+The skew comes from the loop testbench on the schematic line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - trimmed vctrl (V)
+     - 0.735
+     - 0.802
+     - 0.883
+     - 0.698
+   * - Iup, Idn (uA)
+     - 5.94, 6.04
+     - 6.03, 6.34
+     - 5.78, 6.79
+     - 6.49, 6.38
+   * - match (%)
+     - 1.6
+     - 5.0
+     - 16.0
+     - 1.6
+   * - reset pulse (ps)
+     - 307
+     - 472
+     - 480
+     - 213
+   * - net pump charge, positive up (ps)
+     - +19
+     - -205
+     - -331
+     - +203
+   * - ref and fb skew (ps)
+     - 4.7
+     - -1.0
+     - -6.7
+     - 6.3
+   * - whole loop, mean of the last 50 cycles (LSB)
+     - -0.016
+     - +0.117
+     - +0.225
+     - +0.020
+   * - whole loop, cycle-to-cycle spread (LSB, one sigma)
+     - 0.015
+     - 0.024
+     - 0.020
+     - 0.027
+
+At ss_hot and ss_cold the pump's net down charge over its current predicts the loop's settled
+error to about 0.05 LSB (205 ps is 0.17 LSB against 0.117 measured, 331 ps is 0.27 against
+0.225). At ff_cold it does not: the pump testbench gives 203 ps of net up charge, which should
+settle the line 0.17 LSB short, and the loop settles within 0.02 LSB of one period, so some term differs between the two testbenches there.
+It is not traced yet.
+
+What we found:
+
+- ref and fb now carry equal loads (the combiner's set flop on ref and an equal flop on fb),
+  and their skew stays within 7 ps (0.006 LSB) at every corner, so it no longer counts.
+- The first cut's pump left +143 to +224 ps at ss_hot from the node between each rail switch
+  and its source. Steering removes that node: the drains stay near vctrl whichever way the
+  current goes.
+- The current mismatch costs its share of the reset pulse: 4 % of 472 ps at ss_hot is 19 ps.
+  At ss_cold the up source runs out of source-drain voltage and the mismatch reaches 16 %, so
+  75 ps.
+- What is left is not the mismatch. Doubling the pump current (one unit to two) did not halve
+  the error in picoseconds, and neither did a buffer with half the offset, so the charge grows
+  with the current. Wider steering gates moved it by about 80 ps and the sign changes from ff
+  (net up) to ss (net down). We read this as the conduction windows of the steering gates,
+  which open and close at different points of the gate edges for the up leg (drain above
+  vctrl) and the dn leg (drain below). It is not traced further yet.
+
+The whole loop's settled error at every corner is the wake testbench's lock_error_lsb, whose
+figures are in the README.

@@ -11,7 +11,9 @@ the lower five choose the tap.
 clk ─► AND(clk, line_en) ─► input dummy ─► node 0 ─► 32 elements ─► node 32 ─► trail dummy
                                     vbn, vbp ▲       each node: next element, mux buffer; nodes 0, 8, 24, 32: aux buffer
 vctrl ─► replica_bias ──────────────────────┘
-ref (node 0), fb (node 32) ─► pfd ─► up, dn ─► charge_pump and loop capacitor ─► vctrl
+ref (node 0), fb (node 32) ─► pfd ─► up, dn ─► charge_pump ─► vctrl and loop capacitor
+                                               each source steered to vctrl or to a dummy node
+                                               that a unity-gain OTA holds at vctrl
 tap0 … tap31 ─► tap_mux ─► edge_combiner (set and reset flops, SR latch) ─► pwm
 clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enables, frame
 ```
@@ -28,102 +30,131 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, junction areas, no layout)
-and from one run of `make signoff` (`signoff run -j 8 signoff/tapline.toml`, every corner) on
-the sources of this commit. That run ended SIGNOFF FAIL only because exact_corners, still on
-the pending list then, passed at every corner; the row has since been taken off the list.
+delay_line and replica_bias are drawn in Magic and every row below runs them extracted
+(capacitance only). The detector, pump, mux, combiner and top-level routes
+are still schematic with estimated wire loads. The figures come from one `make test` on a clean
+clone with an empty HOME (`signoff run -j 8` on each configuration, every corner) of the
+sources of this commit. That run ended SIGNOFF FAIL only because the pending list did not yet
+name the rows it missed. The list was then set from it, with no change to circuits, layouts or
+the testbenches that signoff runs.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 54 | 252 | 252 | 36 | missed at ss, pending |
-| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.137 | 0.424 | 0.417 | 0.057 | missed at ss, pending |
-| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.448 | 0.615 | 0.708 | 0.333 | met |
-| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0 | 0 | 0 | 0.020 | met |
-| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.057 | | | | met |
-| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.034 | 0.206 | 0.217 | 0.040 | met |
-| even_taps | taps.dnl_lsb, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.121 (worst sample) | | | | met |
-| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.108 | | | | met on the transistors; the logic's current is not in it yet |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.460 | 0.199 | 0.199 | 2.37 | missed at ff_cold, pending |
-| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.452 | 0.620 | 0.708 | 0.344 | met |
-| voice_sndr, model_agree, logic and flow rows | | | | | | | not built yet, pending |
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 31 | 40 | 252 | 23 | extracted line and bias | missed at ss_cold, pending |
+| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.049 | 0.163 | 0.275 | 0.078 | extracted line and bias | missed at ss_cold, pending |
+| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.386 | 0.550 | 0.604 | 0.282 | extracted line and bias | met |
+| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.022 | 0.163 | 0.288 | 0.099 | extracted line and bias | missed at ss_cold (met in the first cut), pending |
+| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.079 | | | | extracted line and bias | met |
+| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.028 | 0.064 | 0.114 | 0.013 | extracted line and bias | met |
+| even_taps | taps.dnl_lsb, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.132 (worst sample) | | | | extracted line and bias | met |
+| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.105 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.225 | 0.199 | 0.199 | 0.318 | extracted line and bias | met |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.390 | 0.555 | 0.608 | 0.302 | extracted line and bias | met |
+| relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 37 | | 37 | extracted line and bias | met |
+| relock_error | relock.relock_error_lsb | ≤ 0.25 LSB | | 0.134 | | 0.073 | extracted line and bias | met |
+| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 18.9 | 205 | 331 | 203 | extracted line and bias, schematic pump | missed at three corners, pending |
+| pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 178 (worst sample) | | | | extracted line and bias, schematic pump | missed, pending |
+| pump_match | pump.match_pct | ≤ 5 % | 1.6 | 5.0 | 16.0 | 1.6 | extracted line and bias, schematic pump | missed at ss, pending |
+| pump_reset_width | pump.reset_ps | 150 to 600 ps | 307 | 472 | 480 | 213 | schematic | met |
+| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 80.6 | 79.1 | 77.0 | 82.8 | schematic | met |
+| buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.4 | 3.1 | 7.2 | 2.7 | schematic | met |
+| buffer_offset_mismatch | pump.buffer_offset_mv, 3σ of 20 samples at tt | ≤ 5 mV | 15.8 | | | | schematic | missed, pending |
+| voice_sndr, model_agree, logic and flow rows | | | | | | | | not built yet, pending |
 
-The three widths of pulses_typ at tt are 2064.13, 3039.07 and 1056.17 LSB for the codes 2064,
-3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.942 V in the
-reference frame. The pulses runs start from the trimmed vctrl: 0.940 V at tt, 1.010 V at
-ss_hot, 1.098 V at ss_cold and 0.910 V at ff_cold.
+The drawn cells pass their own configurations: DRC clean in KLayout and Magic, LVS matched,
+and one row each (element_spread of the line at a fixed stand-in bias, 1.5 to 3.7 %, at most
+6 %; bias_current of the bias at vctrl = 1.0 V, 65 to 92 µA, 45 to 100 µA). The planted layout
+fault (the degeneration device drawn at half length) is caught by LVS, and the planted pump
+fault (the up sources' enable switches drawn at full width) by pump_match.
+
+The three widths of pulses_typ at tt are 2064.06, 3038.98 and 1056.06 LSB for the codes 2064,
+3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.735 V in the
+reference frame. The trimmed lock voltage is 0.734 V at tt, 0.795 V at ss_hot, 0.870 V at
+ss_cold and 0.698 V at ff_cold.
 
 What is open on the transistors:
 
-- At ss the line settles about 0.42 LSB short of one period, a static phase error of which the
-  pump's offset explains about half (doc/failures/).
-- In power-down vbn sits at vdd and vbp at 0, so every stage and tap buffer leaks through one
-  off device of minimum length: 2.37 µA at ff_cold and 85 °C.
+- The steering pump leaves net charge at equal edges, up to 331 ps at ss_cold, where its
+  steering gates barely conduct with vctrl near the middle of a 1.62 V supply. The loop then
+  settles 0.225 LSB long at ss_cold on average, and the 100 ps step scatters single delays by
+  about 0.05 LSB around that, so the largest single error reads 0.275 LSB. The note on static
+  phase error in doc/ traces each term.
+- The dummy-node buffer's offset is about 6 mV (one sigma) over 20 mismatch samples, against
+  5 mV for three sigma.
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
-The plot is drawn by `python3 -m pwm.plot` from the wake deck at tt of the same full run (`make` draws it again from `signoff sim ... wake --corner tt`, which runs the same deck).
+The plot is drawn by `python3 -m pwm.plot` from the wake deck at tt of the clean-clone run
+(extracted line and bias). `make` draws it again from `signoff sim ... wake --corner tt`, which
+runs the same deck.
 
-The block testbenches (line_bias, pfd_pump, mux_combiner) carry no rows and are not run by
-`signoff run`. Their main figures at tt, from the schematic, are:
+![delay_line, drawn](doc/delay_line_layout.png)
 
-| Block | Figure | tt | Run |
-|---|---|---|---|
-| delay_line, replica_bias | line delay at vctrl = vdd and vctrl = 0 | 17.5 ns, 115 ns | line_bias, after the aux buffer change |
-| delay_line, replica_bias | delay slope at lock, vbn and vbp time constants | 84 ns/V, 7.8 ns, 7.4 ns | line_bias, after the aux buffer change |
-| delay_line, replica_bias | line and bias current at lock | 38 µA, 61 µA | line_bias, after the aux buffer change |
-| pfd, charge_pump | Icp up and dn at 1.05 V, reset pulse, static offset | 4.69 µA, 4.96 µA, 326 ps, −63 ps | pfd_pump, earlier commit |
-| tap_mux, edge_combiner | tap spread over 32 taps, width spread over codes | 0.07 ps, 0.40 ps | mux_combiner, earlier commit |
+![replica_bias, drawn](doc/replica_bias_layout.png)
 
-`signoff sim signoff/tapline.toml BENCH --corner tt` runs one of them at one corner.
+The block testbenches (line_bias, pfd_pump, mux_combiner and loop) carry no rows and are not
+run by `signoff run`. `signoff sim signoff/tapline.toml BENCH --corner tt` runs one of them at
+one corner. The loop testbench prints the terms of the static phase error (settled error,
+ref and fb skew, up and dn widths).
 
 ## Run times
 
-Every testbench runs on one thread. The whole circuit takes about 5.4 s of CPU per clock cycle
-at tt (the wake deck, 257 cycles, in 23 min of the full run), against the 2 s that the plan
-allowed. The note on whole-circuit run time in doc/failures/ gives the causes and what brought
-it down from 16 s. The sign-off stage of the full run took 51 min of wall time on 8 cores,
-against the 30-minute aim.
+Every testbench runs on one thread. In the clean-clone run the whole circuit took about 9 s of
+CPU per clock cycle (the wake deck, 263 cycles, in 39 min, with eight runs sharing the 8 cores).
+The trim search before each command testbench takes about 3 min.
 
-| Testbench | Form | Cycles of the whole circuit | Wall time in the full run, per corner |
+| Testbench | Form | Cycles of the whole circuit | Wall time in the clean-clone run, per corner |
 |---|---|---|---|
-| wake | deck | 257 | 20 to 23 min |
-| pulses_typ | deck, tt only | 435 | 40 min |
-| pulses | command, trim search then whole circuit | 302 | 27 to 29 min |
-| reset | command, trim search then whole circuit | 40 | 4 to 5 min |
-| sleep | deck, at 85 °C | 91 | 4 to 5 min |
-| taps | command, line and bias only, 20 samples at tt | none | 2 min a sample |
+| wake | deck | 263 | 39 min |
+| pulses_typ | deck, tt only | 435 | 58 min |
+| pulses | command, trim search then whole circuit | 302 | about 45 min |
+| reset | command, trim search then whole circuit | 40 | about 9 min |
+| sleep | deck, at 85 °C | 91 | about 8 min |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 267 | about 24 min |
+| taps | command, line and bias only, 20 samples at tt | none | about 3 min a sample |
+| pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 3 min a sample |
 
-These times were taken with eight runs sharing the 8 cores.
+`make test` took 86 min on 8 cores, against the 30-minute aim (ci_time, pending).
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
-make          # builds the logic, runs the typical wake and pulses, draws doc/wake_lock.png
-make test     # what CI runs: unit tests, then signoff run on the whole configuration
+make          # builds the logic and the two layouts, runs the typical wake and pulses, draws doc/wake_lock.png
+make test     # what CI runs: unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make` prints the three widths of the typical pulses run (width_ref_lsb, width_high_lsb,
 width_low_lsb) and draws vctrl and the line error during wake into doc/wake_lock.png.
-`make test` ends with `signoff run -j $(nproc) signoff/tapline.toml` and prints the pending
-list, signoff/pending, before it. `.ci/run` installs what the project uses and then runs
-`make test`.
+`make test` prints the pending list, signoff/pending, then runs `signoff run` on
+signoff/delay_line.toml and signoff/replica_bias.toml (DRC, LVS, extraction and one row on each
+drawn cell) and last on signoff/tapline.toml, whose verdict is the last line. `.ci/run`
+installs what the project uses and then runs `make test`.
 
-The project needs these tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Python
-3.11 with the packages in requirements.txt, the SKY130 kit under `PDK_ROOT`, and `signoff`,
-which judges every figure against the locked limits in signoff/tapline.limits.toml. The last
-line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+Two more targets run outside CI and their results are recorded in doc/:
+
+- `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient
+  settings, with trtol 1, and against a 25 ps, trtol 1 reference without device bypass.
+- `make crossings` runs the line, pump and mux testbenches at the crossings of the
+  specification's ranges (fast transistors at 1.62 V and 85 C, and each process with its
+  resistors and capacitors at the opposite extreme).
+
+The project needs these tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic,
+Netgen and KLayout, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
+`PDK_ROOT`, and `signoff`, which judges every figure against the locked limits in
+signoff/tapline.limits.toml. The last line of `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, the top cell tapline.spice, and estimated wire loads in cells/wires/ |
+| cells/ | one SPICE subcircuit a block, the top cell tapline.spice, and estimated routes between blocks in cells/wires/ |
+| layout/ | Magic Tcl scripts that draw delay_line and replica_bias from the kit's device generators, and the PNG plotter |
 | rtl/ | tapline_ctrl.sv, the control logic, run in ngspice through d_cosim and Icarus |
-| benches/ | plain ngspice testbenches and their shared stimulus |
+| benches/ | plain ngspice testbenches, their shared stimulus and transient settings, and the configurations of `make convergence` and `make crossings` |
 | pwm/ | measurement scripts, the trim search and the command testbenches |
-| tests/ | unit tests of the measurement scripts |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | design review table, design notes and plots |
+| tests/ | unit tests of the measurement scripts, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the whole IP, and delay_line and replica_bias drawn), the locked limits and the pending list |
+| doc/ | design review table, design notes, failure notes and plots |
