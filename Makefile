@@ -56,7 +56,7 @@ convergence: rtl
 	done
 
 # Block testbenches at the crossed corners (outside CI)
-crossings: rtl
+crossings: rtl layout
 	signoff run benches/crossings/crossings.toml -j $(JOBS) --out $(BUILD)/crossings
 
 clean:

@@ -136,7 +136,7 @@ Two more targets run outside CI and their results are recorded in doc/:
 
 - `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient
   settings, with trtol 1, and against a 25 ps, trtol 1 reference without device bypass.
-- `make crossings` runs the line, pump and mux testbenches at the crossings of the
+- `make crossings` runs the line and pump testbenches at the crossings of the
   specification's ranges (fast transistors at 1.62 V and 85 C, and each process with its
   resistors and capacitors at the opposite extreme).
 
