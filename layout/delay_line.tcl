@@ -241,7 +241,7 @@ foreach {xp name} [list [expr {$x1-0.9}] in [expr {$x2+0.9}] line_en] {
     vw metal3 $xp 0 $Y_IN 0.33
     pin $name metal3 [expr {$xp-0.165}] 0 [expr {$xp+0.165}] 0.4
 }
-# AND output (gate) to the lead stage input, on m2 above the line gap
+# AND output (gate) to the input dummy's first stage, on m2 above the line gap
 v1 [expr {$x3+0.245}] $Y_GP; v1 [expr {$x3+0.22}] $Y_GN
 vw metal2 [expr {$x3+0.235}] $Y_GN $Y_GP 0.26
 set xg [expr {$X0+$XW_A-0.3}]

@@ -55,8 +55,7 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(result)
     return 0
 
 

@@ -11,6 +11,12 @@ CODE_HIGH = 3039
 CODE_LOW = 1056
 
 
+def print_figures(values):
+    """Figures as `name = value` lines, the form every testbench prints."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def whole_cycles(cycle):
     """Cycles begun by a fractional cycle count, forgiving rounding in the edge times."""
     return math.ceil(cycle - 1e-6)

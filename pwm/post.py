@@ -118,8 +118,7 @@ def main(argv):
     except (OSError, WaveError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(result)
     return 0
 
 

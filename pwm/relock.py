@@ -81,8 +81,7 @@ def main():
         print(f"relock: {failure}", file=sys.stderr)
         return 1
     print(f"vctrl_trim = {vctrl:.6g}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(result)
     return 0
 
 
