@@ -3,6 +3,7 @@ import pytest
 
 from pwm import convergence, figures
 from pwm.waves import WaveError
+from pulse_trains import pulses
 
 PERIOD = figures.PERIOD
 LSB = figures.LSB
@@ -12,15 +13,6 @@ STEP = 50e-12
 EDGE = 200e-12
 
 
-def pulses(time, rises, width=PERIOD / 2):
-    """A 0-to-VDD pulse train with linear edges, rising at the given times."""
-    value = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / EDGE, 0, 1)
-        down = np.clip((time - rise - width) / EDGE, 0, 1)
-        value = np.maximum(value, VDD * (up - down))
-    return value
-
 
 def write_loop(path, delays):
     """A loop.txt as the loop testbench writes it: node 0 rises a quarter period into each cycle."""
@@ -28,8 +20,8 @@ def write_loop(path, delays):
     time = np.arange(0, RELEASE + (cycles + 3) * PERIOD, STEP)
     hold = VDD * np.clip((RELEASE - time) / EDGE, 0, 1)
     node0_rises = RELEASE + (np.arange(cycles) + 0.25) * PERIOD
-    node0 = pulses(time, node0_rises)
-    node32 = pulses(time, node0_rises + np.asarray(delays))
+    node0 = pulses(time, node0_rises, VDD, EDGE, PERIOD / 2)
+    node32 = pulses(time, node0_rises + np.asarray(delays), VDD, EDGE, PERIOD / 2)
     names = "time v(hold) v(xline.n0) v(xline.n32)"
     np.savetxt(path, np.column_stack([time, hold, node0, node32]), header=names, comments="")
     return path

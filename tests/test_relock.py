@@ -3,6 +3,7 @@ import pytest
 
 from pwm import figures, relock
 from pwm.waves import WaveError
+from pulse_trains import pulses
 
 PERIOD = figures.PERIOD
 LSB = figures.LSB
@@ -10,14 +11,6 @@ VDD = 1.62
 STEP = 100e-12
 EDGE = 200e-12
 
-
-def pulses(time, rises, width=PERIOD / 2):
-    value = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / EDGE, 0, 1)
-        down = np.clip((time - rise - width) / EDGE, 0, 1)
-        value = np.maximum(value, VDD * (up - down))
-    return value
 
 
 def waves(delays, restart=20e-9, gaps=1):
@@ -27,8 +20,8 @@ def waves(delays, restart=20e-9, gaps=1):
     if gaps == 2:
         gate = np.maximum(gate, np.clip((time - 2e-9) / EDGE, 0, 1) * np.clip((8e-9 - time) / EDGE, 0, 1))
     node0_rises = restart + (np.arange(len(delays)) + 0.25) * PERIOD
-    return (time, gate, np.full_like(time, 0.8), pulses(time, node0_rises),
-            pulses(time, node0_rises + np.asarray(delays)))
+    return (time, gate, np.full_like(time, 0.8), pulses(time, node0_rises, VDD, EDGE, PERIOD / 2),
+            pulses(time, node0_rises + np.asarray(delays), VDD, EDGE, PERIOD / 2))
 
 
 def test_relock_of_a_known_settling():
