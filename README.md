@@ -35,7 +35,7 @@ delay_line and replica_bias are drawn in Magic and every row below runs them ext
 are still schematic with estimated wire loads. The figures come from one `make test` on a clean
 clone with an empty HOME (`signoff run -j 8` on each configuration, every corner) of the
 sources of this commit. That run ended SIGNOFF FAIL only because the pending list did not yet
-name the rows it missed. The list was then set from it, with no change to circuits, layouts or
+name the rows and the fault check that it missed. The list was then set from it, with no change to circuits, layouts or
 the testbenches that signoff runs.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
