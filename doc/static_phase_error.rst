@@ -41,7 +41,8 @@ Figures
 The figures below come from the clean-clone `make test` that the README quotes: the pump
 testbench with the drawn line and bias extracted (capacitance only) and the detector and pump on
 the schematic, at the trimmed vctrl of each corner, and the wake testbench for the whole loop.
-The skew comes from the loop testbench on the schematic line.
+The skew comes from the loop testbench on the schematic line. The pump testbench trims with six
+runs, so its vctrl lies up to 13 mV above that of the other testbenches (0.870 V at ss_cold).
 
 .. list-table::
    :header-rows: 1
