@@ -1,6 +1,6 @@
 .subckt charge_pump_gate a b on on_b vdd vss
-Xn a on b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ conducts near the low lock voltages
-Xp a on_b b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ carries Icp where vdd - vctrl leaves the nMOS no overdrive (ss_cold)
+Xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low Vt: ten times the standard device's conductance at 0.88 V, ss_cold; least width for the least channel charge
+Xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ low Vt at its least length: fifty times the standard device's conductance there
 .ends
 
 .subckt charge_pump_buffer plus minus out bias_en vbn vdd vss
@@ -23,6 +23,7 @@ Xtail_sw tail_sw bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0
 
 * ENABLE
 * The sources follow bias_en, not hold: vbn and vbp sit at the rails until the bias is on.
+* vbp stays on the ports as the top cell wires it; the up sources take vbp_up (UP BIAS).
 Xen_p en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 Xen_n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -30,13 +31,28 @@ Xen_n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 Xclamp_gate hold slip vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
 Xclamp vctrl run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ C_loop to vdd well within a cycle
 
+* UP BIAS
+* The up sources take their gate from a diode of their own length, fed by two starving nMOS
+* units. A copy of the line's vbp diode at L = 0.5 ran 17 % low at ss_cold, where vdd - vctrl
+* leaves the source 0.7 V against 1.15 V across the diode; at L = 1 and W/L = 8 the same gap
+* costs about 4 %.
+Xbias_enable0 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as up_enable, so both drops match
+Xbias_enable1 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as up_enable
+Xbias_diode0 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ W/L 8 keeps the source's saturation voltage low
+Xbias_diode1 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as bias_diode0
+Xbias_feed0 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving nMOS unit, as dn_source
+Xbias_feed1 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as dn_source
+Xbias_feed_enable0 bias_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ as dn_enable
+Xbias_feed_enable1 bias_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ as dn_enable
+Xbias_pull vbp_up bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the sources off in power-down
+
 * UP SOURCE
 * Two separate units on each side: a device of twice the width does not carry twice the current
 * of one unit (narrow-width effect), and the bias diodes are units.
-Xup_enable0 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch, which carries seven units
+Xup_enable0 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch, which carries seven units; as bias_enable
 Xup_enable1 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch
-Xup_source0 up_drain vbp up_top vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ a unit and 7.5 %, which makes up the Vsd that it lacks against the diode at lock
-Xup_source1 up_drain vbp up_top vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 as=1.247 ad=1.247 ps=9.18 pd=9.18 $ as up_source0
+Xup_source0 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 as=2.378 ad=2.378 ps=16.98 pd=16.98 $ the diode and 2.5 %, which centres the match over the corners
+Xup_source1 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 as=2.378 ad=2.378 ps=16.98 pd=16.98 $ as up_source0
 
 * DOWN SOURCE
 Xdn_enable0 dn_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ a fifth of the vbn diodes' switch, which carries five units

@@ -22,10 +22,21 @@ Xrst_gate upq dnq pfd_enb slip vss vss vdd vdd rst_fast sky130_fd_sc_hd__a211oi_
 Xrst_delay rst_fast vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1
 
 * OUTPUTS
-Xup_inv upq vss vss vdd vdd upb sky130_fd_sc_hd__inv_1
-Xup_buf upb vss vss vdd vdd up sky130_fd_sc_hd__inv_1
-Xdn_inv dnq vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1
-Xdn_buf dnb vss vss vdd vdd dn sky130_fd_sc_hd__inv_1
+* Each steering pair needs its two gate signals to cross together: a skew of one inverter
+* between them left up to 400 ps of net charge a cycle. So up goes through a pass gate and
+* upb through an inverter of the same load, and each ends in an equal inv_2.
+Xup_inv upq vss vss vdd vdd up_a sky130_fd_sc_hd__inv_1
+Xup_pass_n up_a vdd up_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ with its partner, the delay of an inv_1 into an inv_2
+Xup_pass_p up_a vss up_t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always on; twice the nMOS, so rising and falling edges cross within 15 ps at every corner
+Xup_mid up_a vss vss vdd vdd upb_a sky130_fd_sc_hd__inv_1
+Xup_drive up_t vss vss vdd vdd up sky130_fd_sc_hd__inv_2
+Xupb_drive upb_a vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
+Xdn_inv dnq vss vss vdd vdd dn_a sky130_fd_sc_hd__inv_1
+Xdn_pass_n dn_a vdd dn_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as up_pass_n
+Xdn_pass_p dn_a vss dn_t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as up_pass_p
+Xdn_mid dn_a vss vss vdd vdd dnb_a sky130_fd_sc_hd__inv_1
+Xdn_drive dn_t vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
+Xdnb_drive dnb_a vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 
 .ends pfd
 

@@ -218,3 +218,13 @@ simulated in either reading.
      - The settings are chosen from make convergence on the loop testbench at tt and
        ss_hot, and written once, in the include that every whole-circuit testbench reads.
      - make convergence (note on transient settings)
+   * - C9
+     - The first steering pump's gates were standard devices of 0.84 and 4 um, which barely
+       conduct with vctrl near mid-supply at ss, and each pair was driven one inverter
+       apart; its up source copied the line's L = 0.5 diode with 0.45 V less across it.
+     - net charge -331 to +203 ps, loop 0.225 LSB long at ss_cold, pump_match 16 %
+     - Low-Vt steering gates of the least size, a pass-gate and inverter drive whose
+       crossings meet within 15 ps, and an up bias of its own at L = 1 (note on the pump's
+       gates and drive).
+     - rows pump_offset, pump_match and pump_reset_width (pump testbench, every corner),
+       wake and loop_stability at every corner, planted fault pump_enable_switch

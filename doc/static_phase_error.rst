@@ -35,10 +35,11 @@ Terms
      - settled error against a 25 ps, trtol 1 reference
      - make convergence
 
-Figures
--------
+Figures of the first steering pump
+----------------------------------
 
-The figures below come from the clean-clone `make test` that the README quotes: the pump
+The figures below come from the clean-clone `make test` of the landing before the pump's
+gates and drive were rebuilt (see the next section): the pump
 testbench with the drawn line and bias extracted (capacitance only) and the detector and pump on
 the schematic, at the trimmed vctrl of each corner, and the wake testbench for the whole loop.
 The skew comes from the loop testbench on the schematic line. The pump testbench trims with six
@@ -117,5 +118,58 @@ What we found:
   which open and close at different points of the gate edges for the up leg (drain above
   vctrl) and the dn leg (drain below). It is not traced further yet.
 
-The whole loop's settled error at every corner is the wake testbench's lock_error_lsb, whose
-figures are in the README.
+Figures of the rebuilt pump
+---------------------------
+
+The traced causes were the steering gates, which barely conducted at ss; the one-inverter
+skew between the two gates of each pair; the up source, which ran short of source-drain
+voltage at ss_cold; and the pump testbench's own scatter of up to 35 ps. The note on the
+pump's gates and drive gives each and its fix. The figures below come from
+`signoff sim signoff/tapline.toml pump --corner C --samples 0` on the rebuilt pump at each
+corner (line and bias extracted, detector and pump on the schematic), and from the loop
+testbench on the schematic line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Iup, Idn (uA)
+     - 6.10, 6.04
+     - 6.27, 6.34
+     - 6.54, 6.82
+     - 6.57, 6.38
+   * - match (%)
+     - 1.0
+     - 1.0
+     - 4.3
+     - 2.9
+   * - dummy node offset (mV)
+     - +0.7
+     - -2.6
+     - -6.8
+     - +3.9
+   * - reset pulse (ps)
+     - 322
+     - 483
+     - 504
+     - 226
+   * - net pump charge, positive up (ps)
+     - -22
+     - -31
+     - -37
+     - -27
+   * - loop testbench, settled error (LSB)
+     - -0.012
+     - +0.007
+     - +0.024
+     - +0.005
+
+The loop testbench ran with the pass gates' pMOS at 0.42 um, before it was widened to 0.84 um
+to bring the falling crossings together at ss; the pump testbench's figures are for the
+final drive. The whole loop's settled error at every corner is the wake testbench's
+lock_error_lsb in the README.

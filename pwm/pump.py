@@ -17,6 +17,12 @@ def circuit(vlock):
     return f"""
 .param vlock={vlock} per={period} high={{per/2-50p}} t_ref=10n
 
+* PRECISION
+* The net charge is a fraction of a femtocoulomb a cycle. With bypass on and the default
+* reltol it moved by up to 35 ps between decks that differed only in devices away from the
+* pump; with these it moves by a few picoseconds.
+.option bypass=0 reltol=1e-4
+
 * SUPPLIES
 Vcore vdd 0 {{vdd}}
 Vbias_supply vdd_bias 0 {{vdd}}

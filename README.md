@@ -1,7 +1,7 @@
 # tapline
 
 tapline is a 12-bit pulse-width modulator for the class-D speaker-phone amplifier of a
-battery-powered handset, built on SKY130 with nfet_01v8 and pfet_01v8 on one 1.62 to 1.98 V
+battery-powered handset, built on SKY130 with nfet_01v8 and pfet_01v8 (the pump's steering gates low-Vt) on one 1.62 to 1.98 V
 supply. A 7-bit counter on the 25.6 MHz clock sets the 200 kHz frame, and a delay-locked line
 of 32 current-starved elements splits each 39.0625 ns clock period into 32 steps of 1.2207 ns,
 which is one LSB. The upper seven code bits choose the clock cycle in which the pulse ends and
