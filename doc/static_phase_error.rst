@@ -168,8 +168,20 @@ testbench on the schematic line.
      - +0.007
      - +0.024
      - +0.005
+   * - whole loop (wake), mean of the last 50 cycles (LSB)
+     - -0.003
+     - -0.007
+     - +0.013
+     - +0.054
+   * - whole loop (wake), cycle-to-cycle spread (LSB, one sigma)
+     - 0.011
+     - 0.015
+     - 0.018
+     - 0.011
 
 The loop testbench ran with the pass gates' pMOS at 0.42 um, before it was widened to 0.84 um
 to bring the falling crossings together at ss; the pump testbench's figures are for the
-final drive. The whole loop's settled error at every corner is the wake testbench's
-lock_error_lsb in the README.
+final drive. The whole-loop rows come from the wake decks of the clean-clone `make test` of
+commit 0f1792c (line and bias extracted), read from each deck's waveform file: the mean and
+spread of the last 50 line delays against one period. At ff_cold the whole loop settles
+0.054 LSB long where the loop testbench settles 0.005 LSB long; the difference is not traced.

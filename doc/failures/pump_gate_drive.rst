@@ -47,3 +47,12 @@ gates' pMOS still at 0.42 um) settled within 0.025 LSB of one period at every co
 The extra up bias draws two units, about 6 uA, so the pump with its buffer now draws about
 21 uA against the 15 uA that the plan's locked-current budget gives the detector and pump;
 battery_locked keeps its margin.
+
+The clean-clone `make test` of commit 0f1792c confirmed it on the whole circuit (line and bias
+extracted): wake_lock_error 0.026 to 0.074 LSB and wake_lock_cycles 24 to 43 at the four
+corners, loop_stability within 0.082 LSB, and the planted enable-switch fault caught by
+pump_match (38 to 55 %). The same run read battery_sleep at 0.488 uA at ff_cold (0.318 uA
+before), with the current still falling over the measured cycles: in power-down the dummy node
+floats and charges towards vdd through the off current of the low-Vt gates. A pull on the
+dummy node in power-down, or a longer sleep run, is the next step there.
+

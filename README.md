@@ -14,6 +14,7 @@ vctrl ─► replica_bias ──────────────────
 ref (node 0), fb (node 32) ─► pfd ─► up, dn ─► charge_pump ─► vctrl and loop capacitor
                                                each source steered to vctrl or to a dummy node
                                                that a unity-gain OTA holds at vctrl
+                                               up sources on a diode of their own fed from vbn
 tap0 … tap31 ─► tap_mux ─► edge_combiner (set and reset flops, SR latch) ─► pwm
 clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enables, frame
 ```
@@ -34,53 +35,55 @@ delay_line and replica_bias are drawn in Magic and every row below runs them ext
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `make test` on a clean
 clone with an empty HOME (`signoff run -j 8` on each configuration, every corner) of the
-sources of this commit. That run ended SIGNOFF FAIL only because the pending list did not yet
-name the rows and the fault check that it missed. The list was then set from it, with no change to circuits, layouts or
-the testbenches that signoff runs.
+commit that rebuilt the pump's steering (0f1792c). Later commits change only documents.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 31 | 40 | 252 | 23 | extracted line and bias | missed at ss_cold, pending |
-| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.049 | 0.163 | 0.275 | 0.078 | extracted line and bias | missed at ss_cold, pending |
-| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.386 | 0.550 | 0.604 | 0.282 | extracted line and bias | met |
-| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.022 | 0.163 | 0.288 | 0.099 | extracted line and bias | missed at ss_cold (met in the first cut), pending |
-| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.079 | | | | extracted line and bias | met |
-| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.028 | 0.064 | 0.114 | 0.013 | extracted line and bias | met |
+| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 31 | 43 | 42 | 24 | extracted line and bias | met |
+| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.026 | 0.042 | 0.052 | 0.074 | extracted line and bias | met |
+| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.386 | 0.550 | 0.604 | 0.283 | extracted line and bias | met |
+| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.025 | 0.057 | 0.052 | 0.082 | extracted line and bias | met |
+| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.025 | | | | extracted line and bias | met |
+| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.042 | 0.028 | 0.009 | 0.012 | extracted line and bias | met |
 | even_taps | taps.dnl_lsb, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.132 (worst sample) | | | | extracted line and bias | met |
-| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.105 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.225 | 0.199 | 0.199 | 0.318 | extracted line and bias | met |
-| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.390 | 0.555 | 0.608 | 0.302 | extracted line and bias | met |
-| relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 37 | | 37 | extracted line and bias | met |
-| relock_error | relock.relock_error_lsb | ≤ 0.25 LSB | | 0.134 | | 0.073 | extracted line and bias | met |
-| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 18.9 | 205 | 331 | 203 | extracted line and bias, schematic pump | missed at three corners, pending |
-| pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 178 (worst sample) | | | | extracted line and bias, schematic pump | missed, pending |
-| pump_match | pump.match_pct | ≤ 5 % | 1.6 | 5.0 | 16.0 | 1.6 | extracted line and bias, schematic pump | missed at ss, pending |
-| pump_reset_width | pump.reset_ps | 150 to 600 ps | 307 | 472 | 480 | 213 | schematic | met |
-| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 80.6 | 79.1 | 77.0 | 82.8 | schematic | met |
+| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.112 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.262 | 0.200 | 0.200 | 0.488 | extracted line and bias | met; at ff_cold still falling in the measured cycles (see below) |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.390 | 0.555 | 0.608 | 0.303 | extracted line and bias | met |
+| relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 40 | | 37 | extracted line and bias | met |
+| relock_error | relock.relock_error_lsb | ≤ 0.25 LSB | | 0.040 | | 0.079 | extracted line and bias | met |
+| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 22.3 | 30.6 | 36.7 | 27.1 | extracted line and bias, schematic detector and pump | met |
+| pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 111 (worst sample, 5 of 20 over) | | | | extracted line and bias, schematic detector and pump | missed, pending |
+| pump_match | pump.match_pct | ≤ 5 % | 1.0 | 1.0 | 4.3 | 2.9 | extracted line and bias, schematic detector and pump | met |
+| pump_reset_width | pump.reset_ps | 150 to 600 ps | 322 | 483 | 504 | 226 | schematic | met |
+| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 80.5 | 79.0 | 76.9 | 82.8 | schematic | met |
 | buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.4 | 3.1 | 7.2 | 2.7 | schematic | met |
-| buffer_offset_mismatch | pump.buffer_offset_mv, 3σ of 20 samples at tt | ≤ 5 mV | 15.8 | | | | schematic | missed, pending |
+| buffer_offset_mismatch | pump.buffer_offset_mv, 3σ of 20 samples at tt | ≤ 5 mV | 17.3 | | | | schematic | missed, pending |
 | voice_sndr, model_agree, logic and flow rows | | | | | | | | not built yet, pending |
 
 The drawn cells pass their own configurations: DRC clean in KLayout and Magic, LVS matched,
 and one row each (element_spread of the line at a fixed stand-in bias, 1.5 to 3.7 %, at most
 6 %; bias_current of the bias at vctrl = 1.0 V, 65 to 92 µA, 45 to 100 µA). The planted layout
 fault (the degeneration device drawn at half length) is caught by LVS, and the planted pump
-fault (the up sources' enable switches drawn at full width) by pump_match.
+fault (the up sources' enable switches drawn at full width) by pump_match (38 to 55 % at the four corners, against 5 %).
 
-The three widths of pulses_typ at tt are 2064.06, 3038.98 and 1056.06 LSB for the codes 2064,
+The three widths of pulses_typ at tt are 2064.08, 3039.08 and 1056.05 LSB for the codes 2064,
 3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.735 V in the
 reference frame. The trimmed lock voltage is 0.734 V at tt, 0.795 V at ss_hot, 0.870 V at
 ss_cold and 0.698 V at ff_cold.
 
 What is open on the transistors:
 
-- The steering pump leaves net charge at equal edges, up to 331 ps at ss_cold, where its
-  steering gates barely conduct with vctrl near the middle of a 1.62 V supply. The loop then
-  settles 0.225 LSB long at ss_cold on average, and the 100 ps step scatters single delays by
-  about 0.05 LSB around that, so the largest single error reads 0.275 LSB. The note on static
-  phase error in doc/ traces each term.
-- The dummy-node buffer's offset is about 6 mV (one sigma) over 20 mismatch samples, against
-  5 mV for three sigma.
+- The pump's net charge at equal edges is within 37 ps at every corner, but over 20 mismatch
+  samples at tt it reaches 111 ps (pump_offset_mismatch, pending). The spread follows the
+  dummy node's offset, which moves the steering drains at each switch, and the sources'
+  mismatch over the reset pulse.
+- The dummy-node buffer's offset is 17.3 mV (3 sigma of 20 samples) against 5 mV: its 8/2 um
+  input pair is too small, and the sources' mismatch current flows through it.
+- battery_sleep at ff_cold reads 0.488 uA, but the current averaged over cycles 15 to 30
+  after pd is still falling (0.55 to 0.43 uA from one cycle to the next over that span): the
+  dummy node, which floats in power-down, charges towards vdd through the off current of the
+  low-Vt steering gates. The settled leakage was not measured. It is met against 1 uA, but
+  over the 0.4 uA that the plan's budget gives the transistors.
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
@@ -99,22 +102,22 @@ ref and fb skew, up and dn widths).
 
 ## Run times
 
-Every testbench runs on one thread. In the clean-clone run the whole circuit took about 9 s of
-CPU per clock cycle (the wake deck, 263 cycles, in 39 min, with eight runs sharing the 8 cores).
-The trim search before each command testbench takes about 3 min.
+Every testbench runs on one thread. In the clean-clone run the whole circuit took about 5 s of
+CPU per clock cycle (the wake deck, 263 cycles, in 22 min, with eight runs sharing the 8 cores).
+The trim search before each command testbench takes 2 to 3 min.
 
 | Testbench | Form | Cycles of the whole circuit | Wall time in the clean-clone run, per corner |
 |---|---|---|---|
-| wake | deck | 263 | 39 min |
-| pulses_typ | deck, tt only | 435 | 58 min |
-| pulses | command, trim search then whole circuit | 302 | about 45 min |
-| reset | command, trim search then whole circuit | 40 | about 9 min |
-| sleep | deck, at 85 °C | 91 | about 8 min |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 267 | about 24 min |
+| wake | deck | 263 | 22 min |
+| pulses_typ | deck, tt only | 435 | 43 min |
+| pulses | command, trim search then whole circuit | 302 | 28 to 36 min |
+| reset | command, trim search then whole circuit | 40 | 4 to 5 min |
+| sleep | deck, at 85 °C | 91 | 5 to 6 min |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 267 | 25 min |
 | taps | command, line and bias only, 20 samples at tt | none | about 3 min a sample |
-| pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 3 min a sample |
+| pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 2 min a sample |
 
-`make test` took 86 min on 8 cores, against the 30-minute aim (ci_time, pending).
+`make test` took 70 min on 8 cores, against the 30-minute aim (ci_time, pending).
 
 ## Set-up and use
 
