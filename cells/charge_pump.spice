@@ -36,8 +36,8 @@ Xclamp vctrl run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.
 * units. A copy of the line's vbp diode at L = 0.5 ran 17 % low at ss_cold, where vdd - vctrl
 * leaves the source 0.7 V against 1.15 V across the diode; at L = 1 and W/L = 8 the same gap
 * costs about 4 %.
-Xbias_enable0 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as up_enable, so both drops match
-Xbias_enable1 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as up_enable
+Xbias_enable0 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the line's vbp diode switch, scaled to one unit
+Xbias_enable1 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as bias_enable0
 Xbias_diode0 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ W/L 8 keeps the source's saturation voltage low
 Xbias_diode1 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as bias_diode0
 Xbias_feed0 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving nMOS unit, as dn_source
@@ -49,8 +49,8 @@ Xbias_pull vbp_up bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218
 * UP SOURCE
 * Two separate units on each side: a device of twice the width does not carry twice the current
 * of one unit (narrow-width effect), and the bias diodes are units.
-Xup_enable0 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch, which carries seven units; as bias_enable
-Xup_enable1 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the vbp diodes' switch
+Xup_enable0 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as bias_enable, so the sources and their diode drop alike
+Xup_enable1 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as bias_enable
 Xup_source0 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 as=2.378 ad=2.378 ps=16.98 pd=16.98 $ the diode and 2.5 %, which centres the match over the corners
 Xup_source1 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 as=2.378 ad=2.378 ps=16.98 pd=16.98 $ as up_source0
 

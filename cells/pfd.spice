@@ -22,21 +22,9 @@ Xrst_gate upq dnq pfd_enb slip vss vss vdd vdd rst_fast sky130_fd_sc_hd__a211oi_
 Xrst_delay rst_fast vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1
 
 * OUTPUTS
-* Each steering pair needs its two gate signals to cross together: a skew of one inverter
-* between them left up to 400 ps of net charge a cycle. So up goes through a pass gate and
-* upb through an inverter of the same load, and each ends in an equal inv_2.
-Xup_inv upq vss vss vdd vdd up_a sky130_fd_sc_hd__inv_1
-Xup_pass_n up_a vdd up_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ with its partner, the delay of an inv_1 into an inv_2
-Xup_pass_p up_a vss up_t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always on; twice the nMOS, so rising and falling edges cross within 15 ps at every corner
-Xup_mid up_a vss vss vdd vdd upb_a sky130_fd_sc_hd__inv_1
-Xup_drive up_t vss vss vdd vdd up sky130_fd_sc_hd__inv_2
-Xupb_drive upb_a vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
-Xdn_inv dnq vss vss vdd vdd dn_a sky130_fd_sc_hd__inv_1
-Xdn_pass_n dn_a vdd dn_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as up_pass_n
-Xdn_pass_p dn_a vss dn_t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as up_pass_p
-Xdn_mid dn_a vss vss vdd vdd dnb_a sky130_fd_sc_hd__inv_1
-Xdn_drive dn_t vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
-Xdnb_drive dnb_a vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
+* up and dn go through one drive each, so both steering pairs see the same gates and load.
+Xup_drive upq up upb vdd vss pfd_drive
+Xdn_drive dnq dn dnb vdd vss pfd_drive
 
 .ends pfd
 
@@ -73,3 +61,17 @@ Xt4n q clkb sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 Xt4p q clkp sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min feedback gate
 
 .ends pfd_dff
+
+.subckt pfd_drive q on on_b vdd vss
+
+* The two gates of a steering pair must cross together: a skew of one inverter between them
+* left up to 400 ps of net charge a cycle. So on goes through a pass gate and on_b through an
+* inverter of the same load, and each ends in an equal inv_2.
+Xinv q vss vss vdd vdd a sky130_fd_sc_hd__inv_1
+Xpass_n a vdd t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ with its partner, the delay of an inv_1 into an inv_2
+Xpass_p a vss t vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ always on; twice the nMOS, so rising and falling edges cross within 15 ps at every corner
+Xmid a vss vss vdd vdd b sky130_fd_sc_hd__inv_1
+Xdrive t vss vss vdd vdd on sky130_fd_sc_hd__inv_2
+Xdrive_b b vss vss vdd vdd on_b sky130_fd_sc_hd__inv_2
+
+.ends pfd_drive

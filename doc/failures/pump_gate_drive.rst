@@ -22,7 +22,8 @@ found and mended in this order.
    other still held. With an ideal complement of up the same pump left 9 ps at tt instead of
    570 ps. The detector now drives up through a pass gate and upb through an inverter of the
    same load, each into an equal inv_2; the pass gate's pMOS is twice its nMOS, which puts
-   both crossings within 15 ps of each other at every corner.
+   both crossings within 15 ps of each other at every corner. Both pairs use one drive
+   subcircuit, pfd_drive.
 3. The up source ran 17 % short of the down source at ss_cold. It copied the line's vbp
    diode at L = 0.5, but at lock it sees 0.7 V across it against 1.15 V across the diode,
    and at that length the difference costs the current. Wider sources did not help (4.9 and
@@ -38,11 +39,8 @@ found and mended in this order.
    off and sets reltol to 1e-4; two decks that differ by a small change then agree within a
    few picoseconds.
 
-Result on the pump testbench (extracted line and bias, schematic detector and pump): net
-charge -22 ps (tt), -31 ps (ss_hot), -37 ps (ss_cold) and -27 ps (ff_cold), against 61 ps;
-reset pulse 226 to 504 ps. The loop testbench (schematic line, the same pump with the pass
-gates' pMOS still at 0.42 um) settled within 0.025 LSB of one period at every corner
-(-0.012 tt, +0.007 ss_hot, +0.024 ss_cold, +0.005 ff_cold).
+The figures of the rebuilt pump at each corner, on the pump and loop testbenches and on the
+whole loop, are in the note on static phase error (Figures of the rebuilt pump).
 
 The extra up bias draws two units, about 6 uA, so the pump with its buffer now draws about
 21 uA against the 15 uA that the plan's locked-current budget gives the detector and pump;

@@ -35,7 +35,9 @@ delay_line and replica_bias are drawn in Magic and every row below runs them ext
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `make test` on a clean
 clone with an empty HOME (`signoff run -j 8` on each configuration, every corner) of the
-commit that rebuilt the pump's steering (0f1792c). Later commits change only documents.
+commit that rebuilt the pump's steering (0f1792c). Later commits change documents, comments,
+the planted fault's context, and gather the detector's two output drives into one subcircuit
+with the same devices (the pump testbench then gives the same figures at tt and ss_cold).
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
