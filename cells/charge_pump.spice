@@ -6,10 +6,10 @@ Xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps
 .subckt charge_pump_buffer plus minus out bias_en vbn vdd vss
 * Five-transistor OTA in unity gain. The nMOS pair follows every corner's lock voltage at
 * 1.62 V, where a pMOS pair runs out of headroom.
-Xin_p mirror plus tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ near weak inversion for gm, area for a 5 mV offset
-Xin_n out minus tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ near weak inversion for gm, area for a 5 mV offset
-Xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for the pair's headroom, long for gain
-Xload_o out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ wide for the pair's headroom, long for gain
+Xin_p mirror plus tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ W/L 16, near weak inversion: the buffer's output resistance is 1/gm, and Iup - Idn flows through it
+Xin_n out minus tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ as in_p
+Xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ W/L 16 for a low source-gate drop: at W/L 8 the mirror node left the pair too little drain voltage at the top of the range at ss_cold (9.6 mV off); L 2 for gain and matching
+Xload_o out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ as load_d
 * The buffer sinks or sources Iup - Idn whenever both legs steer into the dummy node, and the
 * offset that this costs is what the drains carry onto vctrl at each switch, so the tail runs
 * at three units, the most that the 10 uA budget allows.
@@ -32,16 +32,16 @@ Xclamp_gate hold slip vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
 Xclamp vctrl run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ C_loop to vdd well within a cycle
 
 * UP BIAS
-* The up sources take their gate from a diode of their own length, fed by two starving nMOS
-* units. A copy of the line's vbp diode at L = 0.5 ran 17 % low at ss_cold, where vdd - vctrl
-* leaves the source 0.7 V against 1.15 V across the diode; at L = 1 and W/L = 8 the same gap
-* costs about 4 %.
+* The up sources take their gate from a diode of their own length, fed by two nMOS devices
+* like the down sources. A copy of the line's vbp diode at L = 0.5 ran 17 % low at ss_cold,
+* where vdd - vctrl leaves the source 0.7 V against 1.15 V across the diode; at W/L = 8 and
+* L of 1 or more the same gap costs about 4 %. L = 2 gives the area that the match needs.
 Xbias_enable0 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ a seventh of the line's vbp diode switch, scaled to one unit
 Xbias_enable1 bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as bias_enable0
-Xbias_diode0 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ W/L 8 keeps the source's saturation voltage low
-Xbias_diode1 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as bias_diode0
-Xbias_feed0 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving nMOS unit, as dn_source
-Xbias_feed1 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as dn_source
+Xbias_diode0 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ W/L 8 keeps the source's saturation voltage low; L 2 for matching
+Xbias_diode1 vbp_up vbp_up bias_top vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ as bias_diode0
+Xbias_feed0 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=3 l=5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as dn_source
+Xbias_feed1 vbp_up vbn bias_bottom vss sky130_fd_pr__nfet_01v8 w=3 l=5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as dn_source
 Xbias_feed_enable0 bias_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ as dn_enable
 Xbias_feed_enable1 bias_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ as dn_enable
 Xbias_pull vbp_up bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the sources off in power-down
@@ -51,14 +51,20 @@ Xbias_pull vbp_up bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218
 * of one unit (narrow-width effect), and the bias diodes are units.
 Xup_enable0 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as bias_enable, so the sources and their diode drop alike
 Xup_enable1 up_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.2 as=0.1653 ad=0.1653 ps=1.72 pd=1.72 $ as bias_enable
-Xup_source0 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 as=2.378 ad=2.378 ps=16.98 pd=16.98 $ the diode and 2.5 %, which centres the match over the corners
-Xup_source1 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=8.2 l=1 as=2.378 ad=2.378 ps=16.98 pd=16.98 $ as up_source0
+Xup_source0 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=16.4 l=2 as=4.756 ad=4.756 ps=33.38 pd=33.38 $ the diode and 2.5 %, which centres the match over the corners
+Xup_source1 up_drain vbp_up up_top vdd sky130_fd_pr__pfet_01v8 w=16.4 l=2 as=4.756 ad=4.756 ps=33.38 pd=33.38 $ as up_source0
 
 * DOWN SOURCE
+* The down sources and the up bias feeds each carry about the current of one vbn diode unit
+* (w = 1, l = 1 in the bias) from a device of fifteen times its area. At the unit's own size
+* the up and dn currents of one pump differed by 6.3 % (one sigma of 20 mismatch runs at tt),
+* and the difference flows through the dummy-node buffer: the offset that it left on the dummy
+* node and the static offset spread by 44 ps (one sigma). With these and the up devices at
+* L = 2 they differ by 1.8 %. Both sides take the same device, so the nominal match holds.
 Xdn_enable0 dn_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ a fifth of the vbn diodes' switch, which carries five units
 Xdn_enable1 dn_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ a fifth of the vbn diodes' switch
-Xdn_source0 dn_drain vbn dn_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one starving nMOS unit
-Xdn_source1 dn_drain vbn dn_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in all, G about 0.1
+Xdn_source0 dn_drain vbn dn_bottom vss sky130_fd_pr__nfet_01v8 w=3 l=5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ W/L 0.6 gives one unit's current at L = 5
+Xdn_source1 dn_drain vbn dn_bottom vss sky130_fd_pr__nfet_01v8 w=3 l=5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ two units in all, G about 0.1
 
 * STEERING
 * Each source always conducts, into vctrl or into the dummy node that the buffer holds at
@@ -70,6 +76,7 @@ Xdn_off dn_drain dummy dnb dn vdd vss charge_pump_gate
 
 * DUMMY NODE
 Xbuffer vctrl dummy dummy bias_en vbn vdd vss charge_pump_buffer
+Xdummy_pull dummy bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ in power-down the node would float and charge for microseconds through the low-Vt gates; held at vdd with vctrl; L 0.2 as every pMOS off against vdd
 Xdummy_cap dummy vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds the node through each switch edge and sets the buffer's pole
 
 * LOOP CAPACITOR

@@ -29,36 +29,39 @@ Xdn_drive dnq dn dnb vdd vss pfd_drive
 .ends pfd
 
 .subckt pfd_dff clk d rstb q qb vdd vss
+* Every device at twice the least width. The up and dn flops' clock-to-q and reset-to-q set the
+* two pulse widths, and at the least width their mismatch made the widths differ by 17 ps (one
+* sigma of 20 mismatch runs at tt, the pump's testbench); at twice the width, by 10 ps.
 
 * CLOCK BUFFERS
-Xc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
-Xc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-Xc2n clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
-Xc2p clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
+Xc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ the flop's unit width
+Xc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for equal edges
+Xc2n clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ the flop's unit width
+Xc2p clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for equal edges
 
 * MASTER
-Xt1n d clkb ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min pass gate
-Xt1p d clkp ma vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min pass gate
-Xm1p mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-Xm2p mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as m1p
-Xm1n mb ma mx vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 $ stack of two
-Xm2n mx rstb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 $ stack of two
-Xm3n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
-Xm3p mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-Xt2n mf clkp ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min feedback gate
-Xt2p mf clkb ma vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min feedback gate
+Xt1n d clkb ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pass gate
+Xt1p d clkp ma vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pass gate
+Xm1p mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for equal edges
+Xm2p mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ as m1p
+Xm1n mb ma mx vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 as=0.3712 ad=0.3712 ps=3.14 pd=3.14 $ stack of two
+Xm2n mx rstb vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 as=0.3712 ad=0.3712 ps=3.14 pd=3.14 $ stack of two
+Xm3n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ the flop's unit width
+Xm3p mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for equal edges
+Xt2n mf clkp ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback gate
+Xt2p mf clkb ma vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback gate
 
 * SLAVE
-Xt3n mf clkp sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min pass gate
-Xt3p mf clkb sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min pass gate
-Xs1p qb sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-Xs2p qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as s1p
-Xs1n qb sa sx vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 $ stack of two
-Xs2n sx rstb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 $ stack of two
-Xs3n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
-Xs3p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for equal edges
-Xt4n q clkb sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min feedback gate
-Xt4p q clkp sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min feedback gate
+Xt3n mf clkp sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pass gate
+Xt3p mf clkb sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pass gate
+Xs1p qb sa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for equal edges
+Xs2p qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ as s1p
+Xs1n qb sa sx vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 as=0.3712 ad=0.3712 ps=3.14 pd=3.14 $ stack of two
+Xs2n sx rstb vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 as=0.3712 ad=0.3712 ps=3.14 pd=3.14 $ stack of two
+Xs3n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ the flop's unit width
+Xs3p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for equal edges
+Xt4n q clkb sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback gate
+Xt4p q clkp sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback gate
 
 .ends pfd_dff
 
