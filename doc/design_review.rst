@@ -229,3 +229,20 @@ simulated in either reading.
        gates and drive).
      - rows pump_offset, pump_match and pump_reset_width (pump testbench, every corner),
        wake and loop_stability at every corner, planted fault pump_enable_switch
+   * - C10
+     - The pump's sources were single vbn units (1/1 um), the detector's flops were at the
+       least width, and the dummy-node buffer's pair was 8/2 um: Iup - Idn of one pump spread
+       by 6.3 % (one sigma) and flowed through the buffer, and the up and dn pulse widths
+       spread by 17 ps.
+     - pump_offset_mismatch 111 ps against 61, buffer_offset_mismatch 17.3 mV against 5
+     - Down sources and up feeds at 3/5 um, up diode and sources at L = 2, the flops at twice
+       their width, the buffer's pair and loads at 32/2 um (note on the pump under mismatch).
+     - rows pump_offset_mismatch and buffer_offset_mismatch (pump testbench, 20 mismatch runs
+       at tt), and the pump rows at every corner
+   * - C11
+     - In power-down nothing drove the pump's dummy node, which charged towards vdd for
+       microseconds after pd.
+     - sleep current at ff_cold 0.488 uA and still falling, over the 0.4 uA budget
+     - A pMOS on bias_en holds the dummy node at vdd in power-down (note on the dummy node in
+       power-down).
+     - sleep at 85 C at every corner

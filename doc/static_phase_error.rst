@@ -185,3 +185,52 @@ final drive. The whole-loop rows come from the wake decks of the clean-clone `ma
 commit 0f1792c (line and bias extracted), read from each deck's waveform file: the mean and
 spread of the last 50 line delays against one period. At ff_cold the whole loop settles
 0.054 LSB long where the loop testbench settles 0.005 LSB long; the difference is not traced.
+
+Figures after sizing for matching
+---------------------------------
+
+Over 20 mismatch runs at tt the rebuilt pump reached 111 ps (pump_offset_mismatch) and its
+dummy node 17.3 mV (buffer_offset_mismatch). The note on the pump under mismatch traces both
+to the sources' current difference, which flows through the buffer, and to the detector's
+flops, and gives the sizes that mend them. With those sizes, `signoff sim
+signoff/tapline.toml pump --samples 20` (line and bias extracted, detector and pump on the
+schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Iup, Idn (uA)
+     - 6.15, 6.07
+     - 6.26, 6.22
+     - 7.69, 7.76
+     - 6.54, 6.41
+   * - match (%)
+     - 1.3
+     - 0.6
+     - 0.9
+     - 2.0
+   * - dummy node offset (mV)
+     - +0.8
+     - -1.0
+     - -3.9
+     - +2.3
+   * - reset pulse (ps)
+     - 349
+     - 511
+     - 524
+     - 249
+   * - net pump charge, positive up (ps)
+     - -14
+     - -36
+     - -36
+     - -22
+
+At tt over the 20 mismatch runs the net charge lies between -46.3 and +26.4 ps (mean -19.0,
+sigma 21.2) and the dummy node's offset between -2.3 and +2.7 mV (mean plus three sigma
+4.2 mV).
