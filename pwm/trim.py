@@ -3,7 +3,10 @@ from pwm.spice import environment, kit_cells, project_file, run, printed
 
 TAPS = " ".join(f"tap{i}" for i in range(32))
 RUNS = 8
-CYCLES = 8
+# The search times the third clock edge through the line. At vctrl = 0.5 V it leaves the line by
+# 5.34 periods at ss_cold (the slowest of the four corners; 4.73 at tt), so six periods hold it
+# with 0.66 of a period to spare; eight gave the same vctrl_trim to every printed digit.
+CYCLES = 6
 
 
 def line_bench(vdd):
