@@ -209,8 +209,8 @@ simulated in either reading.
        stage switches and tap buffers that stand off against vdd in power-down drew 2.37 uA.
      - breaks the power-down row at ff_cold
      - Every pMOS that stands off against vdd in power-down is drawn at L = 0.2 um.
-     - sleep at 85 C at every corner (0.488 uA at ff_cold, line and bias extracted, in the
-       clean-clone run of 0f1792c; still falling over the measured cycles)
+     - sleep at 85 C at every corner (0.266 uA at ff_cold, line and bias extracted, in the
+       clean-clone run of e395b80, with the dummy node held in power-down as in C11)
    * - C8
      - The sign-off transient settings (100 ps, trtol 7, bypass) put the settled error at
        ss_hot 0.055 LSB more negative than a 25 ps, trtol 1 reference, and single delays at

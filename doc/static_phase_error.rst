@@ -234,3 +234,39 @@ schematic) gives:
 At tt over the 20 mismatch runs the net charge lies between -46.3 and +26.4 ps (mean -19.0,
 sigma 21.2) and the dummy node's offset between -2.3 and +2.7 mV (mean plus three sigma
 4.2 mV).
+
+The clean-clone `make test` of e395b80, which carries these sizes, gives the same pump figures
+at the four corners and the same 20 samples. Its wake decks (line and bias extracted) settle
+as follows, read from each deck's waveform file over the last 50 line delays:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Whole loop (wake)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - mean error (LSB)
+     - -0.003
+     - +0.023
+     - +0.007
+     - -0.012
+   * - spread (LSB, one sigma)
+     - 0.017
+     - 0.027
+     - 0.027
+     - 0.014
+   * - correlation of neighbouring cycles
+     - 0.73
+     - 0.72
+     - 0.65
+     - 0.63
+
+The mean is now within 0.025 LSB at every corner, and the ff_cold offset of the earlier pump is
+gone. The spread is wider than with the earlier pump (0.011 to 0.018 LSB), and it is not white:
+neighbouring cycles are strongly correlated, so the line wanders slowly about its lock point
+over several cycles. The loop testbench runs of `make convergence` compare that wander at the
+sign-off settings with a fine-step reference (note on transient settings). Its cause in the
+circuit is not traced yet.

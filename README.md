@@ -35,57 +35,54 @@ delay_line and replica_bias are drawn in Magic and every row below runs them ext
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `make test` on a clean
 clone with an empty HOME (`signoff run -j 8` on each configuration, every corner) of the
-commit that rebuilt the pump's steering (0f1792c). Later commits change documents, comments,
-the planted fault's context, and gather the detector's two output drives into one subcircuit
-with the same devices (the pump testbench then gives the same figures at tt and ss_cold).
+commit that stops the trim search at six periods (e395b80), which follows the sizing of the
+pump and detector for matching. Later commits change documents and the configuration of
+`make crossings`, which CI does not run.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 31 | 43 | 42 | 24 | extracted line and bias | met |
-| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.026 | 0.042 | 0.052 | 0.074 | extracted line and bias | met |
-| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.386 | 0.550 | 0.604 | 0.283 | extracted line and bias | met |
-| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.025 | 0.057 | 0.052 | 0.082 | extracted line and bias | met |
-| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.025 | | | | extracted line and bias | met |
-| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.042 | 0.028 | 0.009 | 0.012 | extracted line and bias | met |
+| wake_lock_cycles | wake.lock_cycles | ≤ 200 | 33 | 42 | 39 | 26 | extracted line and bias | met |
+| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.045 | 0.080 | 0.069 | 0.035 | extracted line and bias | met |
+| startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.388 | 0.552 | 0.607 | 0.284 | extracted line and bias | met |
+| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.072 | 0.103 | 0.082 | 0.130 | extracted line and bias | met |
+| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.059 | | | | extracted line and bias | met |
+| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.063 | 0.024 | 0.015 | 0.058 | extracted line and bias | met |
 | even_taps | taps.dnl_lsb, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.132 (worst sample) | | | | extracted line and bias | met |
-| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.112 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.262 | 0.200 | 0.200 | 0.488 | extracted line and bias | met; at ff_cold still falling in the measured cycles (see below) |
-| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.390 | 0.555 | 0.608 | 0.303 | extracted line and bias | met |
-| relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 40 | | 37 | extracted line and bias | met |
-| relock_error | relock.relock_error_lsb | ≤ 0.25 LSB | | 0.040 | | 0.079 | extracted line and bias | met |
-| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 22.3 | 30.6 | 36.7 | 27.1 | extracted line and bias, schematic detector and pump | met |
-| pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 111 (worst sample, 5 of 20 over) | | | | extracted line and bias, schematic detector and pump | missed, pending |
-| pump_match | pump.match_pct | ≤ 5 % | 1.0 | 1.0 | 4.3 | 2.9 | extracted line and bias, schematic detector and pump | met |
-| pump_reset_width | pump.reset_ps | 150 to 600 ps | 322 | 483 | 504 | 226 | schematic | met |
-| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 80.5 | 79.0 | 76.9 | 82.8 | schematic | met |
-| buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.4 | 3.1 | 7.2 | 2.7 | schematic | met |
-| buffer_offset_mismatch | pump.buffer_offset_mv, 3σ of 20 samples at tt | ≤ 5 mV | 17.3 | | | | schematic | missed, pending |
+| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.118 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.202 | 0.176 | 0.176 | 0.266 | extracted line and bias | met |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.302 | extracted line and bias | met |
+| relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 40 | | 41 | extracted line and bias | met |
+| relock_error | relock.relock_error_lsb | ≤ 0.25 LSB | | 0.070 | | 0.045 | extracted line and bias | met |
+| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 14.3 | 36.1 | 35.7 | 22.1 | extracted line and bias, schematic detector and pump | met |
+| pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 46.3 (worst sample) | | | | extracted line and bias, schematic detector and pump | met |
+| pump_match | pump.match_pct | ≤ 5 % | 1.3 | 0.6 | 0.9 | 2.0 | extracted line and bias, schematic detector and pump | met |
+| pump_reset_width | pump.reset_ps | 150 to 600 ps | 349 | 511 | 524 | 249 | schematic | met |
+| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 86.5 | 83.3 | 82.5 | 91.5 | schematic | met |
+| buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.3 | 2.7 | 5.6 | 2.6 | schematic | met |
+| buffer_offset_mismatch | pump.buffer_offset_mv, mean ± 3σ of 20 samples at tt | ≤ 5 mV | 4.20 | | | | schematic | met |
 | voice_sndr, model_agree, logic and flow rows | | | | | | | | not built yet, pending |
 
 The drawn cells pass their own configurations: DRC clean in KLayout and Magic, LVS matched,
 and one row each (element_spread of the line at a fixed stand-in bias, 1.5 to 3.7 %, at most
 6 %; bias_current of the bias at vctrl = 1.0 V, 65 to 92 µA, 45 to 100 µA). The planted layout
 fault (the degeneration device drawn at half length) is caught by LVS, and the planted pump
-fault (the up sources' enable switches drawn at full width) by pump_match (38 to 55 % at the four corners, against 5 %).
+fault (the up sources' enable switches drawn at full width) by pump_match (37 to 64 % at the four corners, against 5 %).
 
-The three widths of pulses_typ at tt are 2064.08, 3039.08 and 1056.05 LSB for the codes 2064,
-3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.735 V in the
+The three widths of pulses_typ at tt are 2064.01, 3038.95 and 1055.99 LSB for the codes 2064,
+3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.734 V in the
 reference frame. The trimmed lock voltage is 0.734 V at tt, 0.795 V at ss_hot, 0.870 V at
 ss_cold and 0.698 V at ff_cold.
 
 What is open on the transistors:
 
-- The pump's net charge at equal edges is within 37 ps at every corner, but over 20 mismatch
-  samples at tt it reaches 111 ps (pump_offset_mismatch, pending). The spread follows the
-  dummy node's offset, which moves the steering drains at each switch, and the sources'
-  mismatch over the reset pulse.
-- The dummy-node buffer's offset is 17.3 mV (3 sigma of 20 samples) against 5 mV: its 8/2 um
-  input pair is too small, and the sources' mismatch current flows through it.
-- battery_sleep at ff_cold reads 0.488 uA, but the current averaged over cycles 15 to 30
-  after pd is still falling (0.55 to 0.43 uA from one cycle to the next over that span): the
-  dummy node, which floats in power-down, charges towards vdd through the off current of the
-  low-Vt steering gates. The settled leakage was not measured. It is met against 1 uA, but
-  over the 0.4 uA that the plan's budget gives the transistors.
+- Once locked, the line delay wanders slowly about its mean, by 0.014 to 0.027 LSB (one sigma
+  over the last 50 cycles of wake) with a cycle-to-cycle correlation of 0.6 to 0.7. That is
+  wider than before the pump was sized for matching (0.011 to 0.018 LSB), and it sets most
+  of lock_error and of the single-edge width errors. Its cause is not traced yet.
+- The 100 ps sign-off step puts single line delays up to 0.06 LSB off a fine-step reference
+  (transient_settings, pending; note on transient settings).
+- At two crossings of the specification's ranges the bias poles exceed their 10 ns budget
+  (corner_crossings, pending; note on the crossings).
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
@@ -104,22 +101,24 @@ ref and fb skew, up and dn widths).
 
 ## Run times
 
-Every testbench runs on one thread. In the clean-clone run the whole circuit took about 5 s of
-CPU per clock cycle (the wake deck, 263 cycles, in 22 min, with eight runs sharing the 8 cores).
-The trim search before each command testbench takes 2 to 3 min.
+Every testbench runs on one thread. In the clean-clone run the whole circuit took about 6.5 s
+of CPU per clock cycle (the wake deck, 263 cycles, in 28 min, with eight runs sharing the 8
+cores). The trim search before each command testbench takes about 75 s.
 
 | Testbench | Form | Cycles of the whole circuit | Wall time in the clean-clone run, per corner |
 |---|---|---|---|
-| wake | deck | 263 | 22 min |
-| pulses_typ | deck, tt only | 435 | 43 min |
-| pulses | command, trim search then whole circuit | 302 | 28 to 36 min |
+| wake | deck | 263 | 28 to 30 min |
+| pulses_typ | deck, tt only | 435 | 48 min |
+| pulses | command, trim search then whole circuit | 302 | 34 min |
 | reset | command, trim search then whole circuit | 40 | 4 to 5 min |
 | sleep | deck, at 85 °C | 91 | 5 to 6 min |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 267 | 25 min |
-| taps | command, line and bias only, 20 samples at tt | none | about 3 min a sample |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 267 | 24 to 27 min |
+| taps | command, line and bias only, 20 samples at tt | none | about 2 min a sample |
 | pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 2 min a sample |
 
-`make test` took 70 min on 8 cores, against the 30-minute aim (ci_time, pending).
+`make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). Two runs of
+the same sources earlier took 70 and 86 min, so the time varies by about a quarter between
+runs.
 
 ## Set-up and use
 
@@ -141,7 +140,7 @@ Two more targets run outside CI and their results are recorded in doc/:
 
 - `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient
   settings, with trtol 1, and against a 25 ps, trtol 1 reference without device bypass.
-- `make crossings` runs the line and pump testbenches at the crossings of the
+- `make crossings` runs the line, pump, and mux and combiner testbenches at the crossings of the
   specification's ranges (fast transistors at 1.62 V and 85 C, and each process with its
   resistors and capacitors at the opposite extreme).
 
