@@ -31,7 +31,7 @@ def main(argv):
     lower.set_ylim(-2, 2)
     lower.set_ylabel("line delay - T (LSB)")
     lower.set_xlabel("clock cycles after pd release")
-    upper.set_title("Wake from power-down, line and bias extracted, tt 1.8 V 27 C (wake deck)")
+    upper.set_title("Wake from power-down at tt, 1.8 V, 27 C, line and bias extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=80)
     return 0
