@@ -2,11 +2,12 @@ Block testbenches at the crossed corners
 ========================================
 
 The sign-off corners pair slow transistors with high resistors and capacitors and fast with
-low. `make crossings` runs the shortest block testbenches (line and bias, and the detector and
-pump at their trimmed vctrl) at three crossings of the specification's ranges, with the drawn
-line and bias extracted (capacitance only) and the detector and pump on the schematic. Its rows
-are the block budgets that the sign-off corners hold. The mux and combiner testbench carries
-no row there and was not run.
+low. `make crossings` runs the shortest block testbenches (line and bias, the detector and pump
+at their trimmed vctrl, and the mux and combiner) at three crossings of the specification's
+ranges, with the drawn line and bias extracted (capacitance only) and the other blocks on the
+schematic. Its rows are the block budgets that the sign-off corners hold, and for the mux its
+path spread against the 0.1 LSB (122 ps) budget and a count of missed edges. The figures below
+are from `make crossings` on cd38a2b, with the pump and detector sized for matching.
 
 .. list-table::
    :header-rows: 1
@@ -37,43 +38,53 @@ no row there and was not run.
      - 9.8
      - 10.2
      - 7.7
-   * - trimmed vctrl (V)
-     -
-     - 0.676
-     - 0.744
-     - 0.757
-   * - net pump charge, positive up (ps)
+   * - net pump charge at equal edges (ps)
      - 61 in magnitude
-     - +103
-     - -193
-     - +166
+     - 26.5
+     - 47.0
+     - 27.9
    * - up and dn match (%)
      - at most 5
-     - 2.3
-     - 4.4
-     - 0.6
+     - 1.5
+     - 0.8
+     - 1.7
    * - reset pulse (ps)
      - 150 to 600
-     - 313
-     - 472
-     - 213
+     - 364
+     - 512
+     - 249
    * - buffer phase margin (deg)
      - at least 60
-     - 81.8
-     - 80.6
-     - 79.6
+     - 89.6
+     - 88.3
+     - 84.0
    * - buffer follow error over vctrl +- 0.15 V (mV)
      - at most 10
-     - 1.7
-     - 2.4
-     - 1.7
+     - 1.4
+     - 2.2
+     - 1.8
+   * - mux path spread over the 32 taps (ps)
+     - at most 122
+     - 0.64
+     - 0.13
+     - 0.03
+   * - mux and combiner runs with an edge missed
+     - 0
+     - 0
+     - 0
+     - 0
 
 What we found:
 
 - Every block still works at the crossings. The line starts short and reaches past 1.3
-  periods at the least bias current, and the buffer follows with margin.
+  periods at the least bias current, the buffer follows with margin, and the mux and
+  combiner find every edge.
+- The pump now holds its offset, match and reset budgets at every crossing, where the first
+  steering pump missed its offset by up to 193 ps.
+- The mux spread is the schematic's systematic part only, since the 32 paths carry equal
+  estimated wire loads. It says nothing of the drawn mux, which does not exist yet.
 - The vbn pole misses its 10 ns budget at both hot crossings (11.5 and 11.8 ns), and the vbp
-  pole by 0.2 ns at ss with low RC. Both misses are at 85 C and 1.62 V, where the bias
-  runs at its lowest current. The cause is not traced further, and the case stays listed
-  (corner_crossings) until the bias is revised.
-- The pump misses its offset budget here as at the sign-off corners (pump_offset).
+  pole by 0.25 ns at ss with low RC. Both misses are at 85 C and 1.62 V, where the bias
+  runs at its lowest current. The line and bias are the same drawn cells as in the first
+  crossings run and give the same figures. The cause is not traced further, and the case
+  stays listed (corner_crossings) until the bias is revised.
