@@ -116,6 +116,13 @@ cores). The trim search before each command testbench takes about 75 s.
 | taps | command, line and bias only, 20 samples at tt | none | about 2 min a sample |
 | pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 2 min a sample |
 
+Nearly all of that time is device evaluation. The reset deck at tt, run alone with `rusage all`
+on the same sources, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
+Newton iterations a timepoint, and spent 124 of its 179 s loading the devices, 24 s factoring
+and 7 s solving. The step is at its 100 or 200 ps maximum for most of each cycle, because some
+node of the line is always switching, so the cost follows the number of timepoints, which
+the transient settings fix.
+
 `make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). Two runs of
 the same sources earlier took 70 and 86 min, so the time varies by about a quarter between
 runs.
