@@ -268,5 +268,6 @@ The mean is now within 0.025 LSB at every corner, and the ff_cold offset of the 
 gone. The spread is wider than with the earlier pump (0.011 to 0.018 LSB), and it is not white:
 neighbouring cycles are strongly correlated, so the line wanders slowly about its lock point
 over several cycles. The loop testbench runs of `make convergence` compare that wander at the
-sign-off settings with a fine-step reference (note on transient settings). Its cause in the
-circuit is not traced yet.
+sign-off settings with a fine-step reference (note on transient settings). There the wander
+is numerical: it comes with device bypass at any step, and a run without bypass is as steady
+as the reference. It is not a property of the circuit.

@@ -76,11 +76,12 @@ ss_cold and 0.698 V at ff_cold.
 What is open on the transistors:
 
 - Once locked, the line delay wanders slowly about its mean, by 0.014 to 0.027 LSB (one sigma
-  over the last 50 cycles of wake) with a cycle-to-cycle correlation of 0.6 to 0.7. That is
-  wider than before the pump was sized for matching (0.011 to 0.018 LSB), and it sets most
-  of lock_error and of the single-edge width errors. Its cause is not traced yet.
-- The 100 ps sign-off step puts single line delays up to 0.06 LSB off a fine-step reference
-  (transient_settings, pending; note on transient settings).
+  over the last 50 cycles of wake) with a cycle-to-cycle correlation of 0.6 to 0.7. The loop
+  testbench shows that this wander is numerical: it comes with device bypass, and a run
+  without bypass is steady. It sets most of lock_error and of the single-edge width errors.
+  Bypass off would cost about a fifth more time on the whole circuit, and its 100 ps step still
+  sits 0.033 LSB off a fine-step reference (transient_settings, pending; note on transient
+  settings).
 - At two crossings of the specification's ranges the bias poles exceed their 10 ns budget
   (corner_crossings, pending; note on the crossings).
 
@@ -146,7 +147,8 @@ installs what the project uses and then runs `make test`.
 Two more targets run outside CI and their results are recorded in doc/:
 
 - `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient
-  settings, with trtol 1, and against a 25 ps, trtol 1 reference without device bypass.
+  settings and four candidates (trtol 1, a 50 ps step, bypass off, and a 25 ps step with
+  bypass), each against a 25 ps, trtol 1 reference without device bypass.
 - `make crossings` runs the line, pump, and mux and combiner testbenches at the crossings of the
   specification's ranges (fast transistors at 1.62 V and 85 C, and each process with its
   resistors and capacitors at the opposite extreme).
