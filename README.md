@@ -124,7 +124,9 @@ and 7 s solving. The step is at its 100 or 200 ps maximum for most of each cycle
 node of the line is always switching, so the cost follows the number of timepoints, which
 the transient settings fix.
 
-`make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). Two runs of
+`make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). A second
+clean-clone run, of 5af1b00 (documents, a plot title and the outside-CI targets changed since
+e395b80), gave every figure above to the printed digit in 77 min. Two runs of
 the same sources earlier took 70 and 86 min, so the time varies by about a quarter between
 runs.
 
