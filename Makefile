@@ -45,11 +45,12 @@ test: rtl unit signoff
 
 # Transient settings of the loop against a 25 ps, trtol 1 reference, at tt and ss_hot (outside CI)
 CONVERGENCE := $(BUILD)/convergence
+CANDIDATES := loop loop_trtol1 loop_step50 loop_nobypass loop_step25_bypass
 convergence: rtl
-	signoff sim benches/convergence/convergence.toml loop loop_trtol1 loop_step50 loop_nobypass loop_step25_bypass loop_reference --corner tt,ss_hot -j $(JOBS) --out $(CONVERGENCE)
+	signoff sim benches/convergence/convergence.toml $(CANDIDATES) loop_reference --corner tt,ss_hot -j $(JOBS) --out $(CONVERGENCE)
 	for corner in tt:1.8 ss_hot:1.62; do \
 	  name=$${corner%:*}; vdd=$${corner#*:}; \
-	  for candidate in loop loop_trtol1 loop_step50 loop_nobypass loop_step25_bypass; do \
+	  for candidate in $(CANDIDATES); do \
 	    echo "$$name $$candidate against loop_reference"; \
 	    python3 -m pwm.convergence $$vdd $(CONVERGENCE)/spec/loop_reference/$$name/loop.txt $(CONVERGENCE)/spec/$$candidate/$$name/loop.txt || exit 1; \
 	  done; \

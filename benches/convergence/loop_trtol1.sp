@@ -1,12 +1,6 @@
 tapline loop alone, candidate transient: 100 ps step, trtol 1
 .include benches/common/loop_circuit.spice
 .options trtol=1 bypass=1
-
-.control
-save v(hold) v(xline.n0) v(xline.n32) v(vctrl) v(xpump.dummy) v(up) v(dn) v(ref) v(fb) i(vdd)
-tran 100p 6250n 0 100p
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(hold) v(xline.n0) v(xline.n32) v(vctrl) v(xpump.dummy) v(up) v(dn) v(ref) v(fb) i(vdd)
-.endc
+.csparam loop_step=100p
+.include benches/common/loop_record.spice
 .end
