@@ -218,7 +218,7 @@ simulated in either reading.
      - fails the 0.03 LSB agreement that the settings need
      - The settings are chosen from make convergence on the loop testbench at tt and
        ss_hot, and written once, in the include that every whole-circuit testbench reads.
-       Device bypass turned out to make the settled delays wander by 0.02 to 0.03 LSB; with
+       Device bypass turned out to make the settled delays wander by 0.015 to 0.03 LSB; with
        it off the 100 ps step is steady and 0.033 LSB off the reference, at about a fifth
        more run time. No candidate meets 0.03 LSB yet (transient_settings, pending).
      - make convergence (note on transient settings)

@@ -117,18 +117,17 @@ cores). The trim search before each command testbench takes about 75 s.
 | taps | command, line and bias only, 20 samples at tt | none | about 2 min a sample |
 | pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 2 min a sample |
 
-Nearly all of that time is device evaluation. The reset deck at tt, run alone with `rusage all`
-on the same sources, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
+Nearly all of that time is device evaluation. The reset deck at tt, run with `rusage all` on
+the same sources while other runs shared the machine, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
 Newton iterations a timepoint, and spent 124 of its 179 s loading the devices, 24 s factoring
 and 7 s solving. The step is at its 100 or 200 ps maximum for most of each cycle, because some
 node of the line is always switching, so the cost follows the number of timepoints, which
-the transient settings fix.
+the transient settings set.
 
 `make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). A second
 clean-clone run, of 5af1b00 (documents, a plot title and the outside-CI targets changed since
-e395b80), gave every figure above to the printed digit in 77 min. Two runs of
-the same sources earlier took 70 and 86 min, so the time varies by about a quarter between
-runs.
+e395b80), gave every figure above to the printed digit in 77 min. Runs of earlier commits took
+70 to 108 min on 8 cores, so the time varies widely between runs of similar sources.
 
 ## Set-up and use
 
