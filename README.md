@@ -127,7 +127,7 @@ the transient settings set.
 `make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). A second
 clean-clone run, of 5af1b00 (documents, a plot title and the outside-CI targets changed since
 e395b80), gave every figure above to the printed digit in 77 min. Runs of earlier commits took
-70 to 108 min on 8 cores, so the time varies widely between runs of similar sources.
+70 to 108 min (108 in a CI run whose machine is not on record), so the time varies widely.
 
 ## Set-up and use
 
