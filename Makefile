@@ -1,15 +1,16 @@
 BUILD := build
 PDK_ROOT ?= /opt/pdk
 VVP := $(BUILD)/rtl/tapline_ctrl.vvp
+MODEL := $(BUILD)/rtl/tapline_model.vvp
 CONFIG := signoff/tapline.toml
 JOBS ?= $(shell nproc)
 SIM := $(BUILD)/signoff
 
-.PHONY: all rtl layout demo test unit signoff convergence crossings clean
+.PHONY: all rtl layout demo typical test unit signoff convergence crossings clean
 
 all: rtl layout demo
 
-rtl: $(VVP)
+rtl: $(VVP) $(MODEL)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/layout/delay_line.gds $(BUILD)/layout/replica_bias.gds
@@ -25,8 +26,17 @@ $(VVP): rtl/tapline_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# Typical wake and pulses, the three widths and the wake plot
+$(MODEL): rtl/tapline_model_frames.sv rtl/tapline_model.sv rtl/tapline_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s tapline_model_frames -o $@ $^
+
+# Tap DNL and the model's SNDR of the 1 kHz sine at tt, and the spectrum plot
 demo: rtl layout
+	signoff sim $(CONFIG) taps --corner tt --samples 0
+	python3 -m pwm.plot spectrum $(SIM)/tapline.sim.taps/spec/taps/tt/spectrum.txt doc/spectrum.png
+
+# Typical wake and pulses on the whole circuit (about an hour), the three widths and the wake plot
+typical: rtl layout
 	signoff sim $(CONFIG) wake --corner tt
 	signoff sim $(CONFIG) pulses_typ --corner tt
 	python3 -m pwm.plot $(SIM)/tapline.sim.wake/spec/wake/tt/wake.txt doc/wake_lock.png

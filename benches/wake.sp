@@ -23,7 +23,7 @@ Vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 
 .control
 save v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) i(vdd)
-tran $&edge_step 10053n 0 $&edge_step
+tran $&edge_step 9014n 0 $&edge_step
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) i(vdd)

@@ -249,3 +249,45 @@ simulated in either reading.
      - A pMOS on bias_en holds the dummy node at vdd in power-down (note on the dummy node in
        power-down).
      - sleep at 85 C at every corner
+
+Third review
+------------
+
+The plan for the model, the voice rows, the logic and its flow was read against the project as
+it stood, with the logic mapped onto the kit's cells, three kit cells' leakage simulated and the
+SNDR computed from pulse edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI already spent 9.0 CPU-hours. The SNDR on 20 samples, the gate-level sleep run, the
+       model fit in pulses and the flow would bring it to about 10.3 h and 94 min on 8 cores.
+     - breaks the CI budget
+     - Additions are paid for by cuts. The relock run's settled window closes at cycle 120
+       after the clock returns instead of 200, wake ends 225 cycles after the release instead
+       of 252, the voice figure comes from the 20 mismatch runs that even_taps already makes,
+       and the planted mux fault aims at the model testbench (a few CPU-minutes a corner).
+     - CPU time of each testbench in the README, ci_time
+   * - D2
+     - The taps testbench simulates only the line and bias, so a slip in the mux's selects
+       leaves the voice figure unchanged and only exact_corners (the pulses runs at four
+       corners) catches it. A patch to a drawn cell's schematic changes nothing.
+     - the model fault cannot be caught cheaply
+     - A model testbench at every corner fits the model's parameters from one block run of the
+       extracted line and bias at the locked vctrl driving the mux and the combiner, and the
+       project row mux_spread bounds the spread of the 32 fitted mux paths at 0.1 LSB.
+     - model testbench (mux_spread) with the planted fault tap_mux_root_selects
+   * - D3
+     - A model with its own counter and code register copies the logic, so a logic fault
+       leaves the model's pwm unchanged.
+     - the logic testbench cannot see the logic
+     - The model instantiates tapline_ctrl and models only the line's node times (t8 and t24
+       included), the mux paths and the combiner's flops sampling set_win and rst_win.
+     - model_agree in pulses at every corner; the logic testbench is not built yet

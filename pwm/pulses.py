@@ -2,9 +2,9 @@ import sys
 
 import numpy as np
 
-from pwm import figures, trim
+from pwm import figures, fit, model, trim
 from pwm.spice import ROOT, SimulationError, environment, kit_cells, project_file, run
-from pwm.waves import WaveError, crossings, read_wrdata
+from pwm.waves import WaveError, crossings, mean_between, read_wrdata
 
 PERIOD = figures.PERIOD
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
@@ -75,7 +75,8 @@ def widths(path, vdd):
     pulses = figures.pulse_widths(crossings(time, pwm, vdd / 2), crossings(time, pwm, vdd / 2, rising=False))
     if len(pulses) != 3:
         raise WaveError(f"{len(pulses)} whole pulses, expected ref, high and low")
-    return pulses, float(np.interp(pulses[0][0], time, vctrl))
+    start, stop = pulses[0][0], pulses[-1][0] + pulses[-1][1]
+    return pulses, float(np.interp(start, time, vctrl)), mean_between(time, vctrl, start, stop)
 
 
 def main():
@@ -84,17 +85,26 @@ def main():
         vctrl = trim.locked_vctrl(env)
         run("pulses", whole_circuit(env, "tapline exact pulses from the trimmed control voltage", frames(vctrl)),
             env["folder"])
-        pulses, vctrl_ref = widths(env["folder"] / "pulses.txt", env["vdd"])
-        error = figures.width_error_lsb([width for _, width in pulses],
-                                        [figures.CODE_REF, figures.CODE_HIGH, figures.CODE_LOW])
-    except (SimulationError, WaveError, OSError) as failure:
+        pulses, vctrl_ref, vctrl_frames = widths(env["folder"] / "pulses.txt", env["vdd"])
+        codes = [figures.CODE_REF, figures.CODE_HIGH, figures.CODE_LOW]
+        error = figures.width_error_lsb([width for _, width in pulses], codes)
+
+        # MODEL FITTED AT THE VCTRL THAT THE LOOP HOLDS IN THESE FRAMES
+        parameters = model.Parameters(**fit.fitted(env, vctrl_frames))
+        modelled = model.run(parameters, codes, env["folder"])
+        model_error = max(abs(width - modelled_width) for (_, width), (_, modelled_width)
+                          in zip(pulses, modelled)) / figures.LSB
+    except (SimulationError, WaveError, model.ModelError, OSError) as failure:
         print(f"pulses: {failure}", file=sys.stderr)
         return 1
     print(f"vctrl_trim = {vctrl:.6g}")
     print(f"vctrl_ref_frame = {vctrl_ref:.6g}")
-    for label, (_, width) in zip(["ref", "high", "low"], pulses):
+    print(f"vctrl_frames = {vctrl_frames:.6g}")
+    for label, (_, width), (_, modelled_width) in zip(["ref", "high", "low"], pulses, modelled):
         print(f"width_{label}_lsb = {width / figures.LSB:.6g}")
+        print(f"model_width_{label}_lsb = {modelled_width / figures.LSB:.6g}")
     print(f"width_error_lsb = {error:.6g}")
+    print(f"model_error_lsb = {model_error:.6g}")
     return 0
 
 

@@ -9,8 +9,8 @@ from pwm.waves import WaveError, crossings, read_wrdata
 
 GAP_START = 15
 GAP_CYCLES = 52
-RESTART_CYCLES = 200
-SETTLED_FROM = 180
+RESTART_CYCLES = 120
+SETTLED_FROM = 100
 
 
 def stimulus(vctrl):
