@@ -33,26 +33,29 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 
 delay_line and replica_bias are drawn in Magic and every row below runs them extracted
 (capacitance only). The detector, pump, mux, combiner and top-level routes
-are still schematic with estimated wire loads. The figures come from one `make test` on a clean
-clone with an empty HOME (`signoff run -j 8` on each configuration, every corner) of the
-commit that stops the trim search at six periods (e395b80), which follows the sizing of the
-pump and detector for matching. Later commits change documents and the configuration of
-`make crossings`, which CI does not run.
+are still schematic with estimated wire loads. The figures come from one `.ci/run` on a clean
+clone of e926f19 with an empty HOME (`signoff run -j 8` on each configuration, every corner).
+The voice rows and mux_spread come from the model, fitted from transistor runs of the same
+testbench; every other row is a transistor figure.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | wake_lock_cycles | wake.lock_cycles | ≤ 200 | 33 | 42 | 39 | 26 | extracted line and bias | met |
-| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.045 | 0.080 | 0.069 | 0.035 | extracted line and bias | met |
+| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.034 | 0.070 | 0.046 | 0.028 | extracted line and bias | met |
 | startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.388 | 0.552 | 0.607 | 0.284 | extracted line and bias | met |
 | loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.072 | 0.103 | 0.082 | 0.130 | extracted line and bias | met |
 | exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.059 | | | | extracted line and bias | met |
 | exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.063 | 0.024 | 0.015 | 0.058 | extracted line and bias | met |
-| even_taps | taps.dnl_lsb, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.132 (worst sample) | | | | extracted line and bias | met |
+| even_taps | taps.dnl_lsb at the tap outputs, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.173 (worst sample) | | | | extracted line and bias | met |
+| voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.72 (worst sample) | | | | model | met |
+| voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.72 (worst sample) | | | | model | met (stretch) |
 | battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.118 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
 | battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.202 | 0.176 | 0.176 | 0.266 | extracted line and bias | met |
+| model_agree | pulses.model_error_lsb | ≤ 0.2 LSB | 0.064 | 0.050 | 0.115 | 0.041 | model against extracted line and bias | met |
+| mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.013 | 0.011 | 0.013 | 0.031 | model fit, extracted line and bias | met |
 | reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.302 | extracted line and bias | met |
 | relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 40 | | 41 | extracted line and bias | met |
-| relock_error | relock.relock_error_lsb | ≤ 0.25 LSB | | 0.070 | | 0.045 | extracted line and bias | met |
+| relock_error | relock.relock_error_lsb, cycles 100 to 120 | ≤ 0.25 LSB | | 0.087 | | 0.020 | extracted line and bias | met |
 | pump_offset | pump.offset_abs_ps | ≤ 61 ps | 14.3 | 36.1 | 35.7 | 22.1 | extracted line and bias, schematic detector and pump | met |
 | pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 46.3 (worst sample) | | | | extracted line and bias, schematic detector and pump | met |
 | pump_match | pump.match_pct | ≤ 5 % | 1.3 | 0.6 | 0.9 | 2.0 | extracted line and bias, schematic detector and pump | met |
@@ -60,7 +63,11 @@ pump and detector for matching. Later commits change documents and the configura
 | buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 86.5 | 83.3 | 82.5 | 91.5 | schematic | met |
 | buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.3 | 2.7 | 5.6 | 2.6 | schematic | met |
 | buffer_offset_mismatch | pump.buffer_offset_mv, mean ± 3σ of 20 samples at tt | ≤ 5 mV | 4.20 | | | | schematic | met |
-| voice_sndr, model_agree, logic and flow rows | | | | | | | | not built yet, pending |
+| logic and flow rows | | | | | | | | not built yet, pending |
+
+The voice figure holds the mismatch of the line and its tap buffers and the quantisation of the
+12-bit modulator. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise of the clocked circuit is not in this figure.
 
 The drawn cells pass their own configurations: DRC clean in KLayout and Magic, LVS matched,
 and one row each (element_spread of the line at a fixed stand-in bias, 1.5 to 3.7 %, at most
@@ -87,9 +94,14 @@ What is open on the transistors:
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
-The plot is drawn by `python3 -m pwm.plot` from the wake deck at tt of the clean-clone run
-(extracted line and bias). `make` draws it again from `signoff sim ... wake --corner tt`, which
-runs the same deck.
+The plot is drawn by `python3 -m pwm.plot` from the wake deck at tt of an earlier clean-clone
+run, of e395b80 (extracted line and bias). `make typical` draws it again from `signoff sim ...
+wake --corner tt`, which runs the same deck.
+
+![Spectrum of the model's 1 kHz sine at tt](doc/spectrum.png)
+
+The spectrum is drawn by `make` from the taps testbench at tt with no mismatch (model with the
+extracted line and bias, 76.0 dB A-weighted).
 
 ![delay_line, drawn](doc/delay_line_layout.png)
 
@@ -102,20 +114,23 @@ ref and fb skew, up and dn widths).
 
 ## Run times
 
-Every testbench runs on one thread. In the clean-clone run the whole circuit took about 6.5 s
-of CPU per clock cycle (the wake deck, 263 cycles, in 28 min, with eight runs sharing the 8
-cores). The trim search before each command testbench takes about 75 s.
+Every testbench runs on one thread, and `signoff run -j 8` runs eight at a time. In the
+clean-clone run of e926f19 other simulations shared the 8 cores for most of the run, so each
+testbench took about 1.5 times its time on an idle machine (wake at tt took 28 min in earlier
+runs on an idle machine, 42 min here). `make test` took 97 min and 10.5 CPU-hours (user time of
+`.ci/run`) in that run. The trim search before each command testbench takes about 75 s.
 
-| Testbench | Form | Cycles of the whole circuit | Wall time in the clean-clone run, per corner |
+| Testbench | Form | Cycles of the whole circuit | Wall time a run in the e926f19 run |
 |---|---|---|---|
-| wake | deck | 263 | 28 to 30 min |
-| pulses_typ | deck, tt only | 435 | 48 min |
-| pulses | command, trim search then whole circuit | 302 | 34 min |
-| reset | command, trim search then whole circuit | 40 | 4 to 5 min |
-| sleep | deck, at 85 °C | 91 | 5 to 6 min |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 267 | 24 to 27 min |
-| taps | command, line and bias only, 20 samples at tt | none | about 2 min a sample |
-| pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | about 2 min a sample |
+| wake | deck | 225 | 39 to 44 min |
+| pulses_typ | deck, tt only | 435 | 72 min |
+| pulses | command, trim search, whole circuit, then the model fit | 302 | 51 to 57 min |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 25 to 27 min |
+| sleep | deck, at 85 °C | 91 | 7 to 9 min |
+| reset | command, trim search then whole circuit | 40 | 5 to 7 min |
+| taps | command, line and bias, then the model's SNDR, 20 samples at tt | none | 2 to 3 min a sample |
+| pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | 2 to 3 min a sample |
+| model | command, trim search, then line, bias, mux and combiner for the fit | none | 3 min a corner |
 
 Nearly all of that time is device evaluation. The reset deck at tt, run with `rusage all` on
 the same sources while other runs shared the machine, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
@@ -124,22 +139,21 @@ and 7 s solving. The step is at its 100 or 200 ps maximum for most of each cycle
 node of the line is always switching, so the cost follows the number of timepoints, which
 the transient settings set.
 
-`make test` took 74 min on 8 cores, against the 30-minute aim (ci_time, pending). A second
-clean-clone run, of 5af1b00 (documents, a plot title and the outside-CI targets changed since
-e395b80), gave every figure above to the printed digit in 77 min. Runs of earlier commits took
-70 to 108 min (108 in a CI run whose machine is not on record), so the time varies widely.
-
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
-make          # builds the logic and the two layouts, runs the typical wake and pulses, draws doc/wake_lock.png
+make          # builds the logic, the model and the two layouts, runs the taps testbench at tt, draws doc/spectrum.png
 make test     # what CI runs: unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` prints the three widths of the typical pulses run (width_ref_lsb, width_high_lsb,
-width_low_lsb) and draws vctrl and the line error during wake into doc/wake_lock.png.
+`make` takes about two minutes on 8 cores. It prints the tap DNL and INL of the extracted line
+and bias at the trimmed vctrl at tt, and the A-weighted SNDR that the model gives with those
+taps for the 0.5 full-scale 1 kHz sine, and draws that sine's filtered spectrum into
+doc/spectrum.png. `make typical` runs the hour-long wake and pulses_typ decks at tt, prints
+the three widths of the typical pulses (width_ref_lsb, width_high_lsb, width_low_lsb) and
+draws vctrl and the line error during wake into doc/wake_lock.png.
 `make test` prints the pending list, signoff/pending, then runs `signoff run` on
 signoff/delay_line.toml and signoff/replica_bias.toml (DRC, LVS, extraction and one row on each
 drawn cell) and last on signoff/tapline.toml, whose verdict is the last line. `.ci/run`
@@ -166,9 +180,9 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pen
 |---|---|
 | cells/ | one SPICE subcircuit a block, the top cell tapline.spice, and estimated routes between blocks in cells/wires/ |
 | layout/ | Magic Tcl scripts that draw delay_line and replica_bias from the kit's device generators, and the PNG plotter |
-| rtl/ | tapline_ctrl.sv, the control logic, run in ngspice through d_cosim and Icarus |
+| rtl/ | tapline_ctrl.sv, the control logic, run in ngspice through d_cosim and Icarus, and the real-number model tapline_model.sv with its frame testbench |
 | benches/ | plain ngspice testbenches, their shared stimulus and transient settings, and the configurations of `make convergence` and `make crossings` |
-| pwm/ | measurement scripts, the trim search and the command testbenches |
+| pwm/ | measurement scripts, the trim search, the command testbenches, the model's fit and the SNDR script |
 | tests/ | unit tests of the measurement scripts, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole IP, and delay_line and replica_bias drawn), the locked limits and the pending list |
 | doc/ | design review table, design notes, failure notes and plots |
