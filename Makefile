@@ -1,16 +1,18 @@
 BUILD := build
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 VVP := $(BUILD)/rtl/tapline_ctrl.vvp
 MODEL := $(BUILD)/rtl/tapline_model.vvp
+NETLIST := $(BUILD)/synth/tapline_ctrl.v
 CONFIG := signoff/tapline.toml
 JOBS ?= $(shell nproc)
 SIM := $(BUILD)/signoff
 
-.PHONY: all rtl layout demo typical test unit signoff convergence crossings clean
+.PHONY: all rtl layout demo typical test unit signoff convergence crossings jitter datasheet-plots clean
 
 all: rtl layout demo
 
-rtl: $(VVP) $(MODEL)
+rtl: $(VVP) $(MODEL) $(NETLIST) $(BUILD)/synth/tapline_ctrl.spice
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/layout/delay_line.gds $(BUILD)/layout/replica_bias.gds
@@ -30,6 +32,18 @@ $(MODEL): rtl/tapline_model_frames.sv rtl/tapline_model.sv rtl/tapline_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s tapline_model_frames -o $@ $^
 
+# The stock flow's own synthesis onto sky130_fd_sc_hd, which the flow testbench repeats
+$(NETLIST): rtl/tapline_ctrl.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(BUILD)/synth/flow
+	mkdir -p $(BUILD)/synth/flow
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BUILD)/synth/flow synth > $(BUILD)/synth/synth.log 2>&1
+	cp $(BUILD)/synth/flow/results/sky130hd/tapline_ctrl/base/1_2_yosys.v $@
+
+# The synthesised logic on transistors, for the sleep testbench
+$(BUILD)/synth/tapline_ctrl.spice: $(NETLIST) pwm/netlist.py
+	python3 -m pwm.netlist $< $@
+
 # Tap DNL and the model's SNDR of the 1 kHz sine at tt, and the spectrum plot
 demo: rtl layout
 	signoff sim $(CONFIG) taps --corner tt --samples 0
@@ -40,6 +54,11 @@ typical: rtl layout
 	signoff sim $(CONFIG) wake --corner tt
 	signoff sim $(CONFIG) pulses_typ --corner tt
 	python3 -m pwm.plot $(SIM)/tapline.sim.wake/spec/wake/tt/wake.txt doc/wake_lock.png
+
+# The datasheet's curves from a finished `make test` (or SIGNOFF_RUN=another run folder)
+SIGNOFF_RUN ?= $(SIM)/tapline
+datasheet-plots: rtl
+	python3 -m pwm.plot datasheet $(SIGNOFF_RUN) doc
 
 unit:
 	python3 -m pytest -q tests
@@ -69,6 +88,10 @@ convergence: rtl
 # Block testbenches at the crossed corners (outside CI)
 crossings: rtl layout
 	signoff run benches/crossings/crossings.toml -j $(JOBS) --out $(BUILD)/crossings
+
+# Edge jitter of the locked line at tt, estimated from the starving devices' noise (outside CI)
+jitter: layout
+	signoff sim $(CONFIG) jitter --corner tt --out $(BUILD)/jitter
 
 clean:
 	rm -rf $(BUILD)

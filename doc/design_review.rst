@@ -290,4 +290,25 @@ SNDR computed from pulse edges.
      - the logic testbench cannot see the logic
      - The model instantiates tapline_ctrl and models only the line's node times (t8 and t24
        included), the mux paths and the combiner's flops sampling set_win and rst_win.
-     - model_agree in pulses at every corner; the logic testbench is not built yet
+     - model_agree in pulses at every corner; the logic testbench (logic_bench) with the
+       planted fault reset_window_late
+   * - D4
+     - The flow runs in its own command testbench at its slow and fast corners, and
+       testbenches share no results, so pulses_typ has no typical power report to read and
+       its post-processing, with exact_typ and battery_locked, would fail.
+     - breaks two met rows
+     - The build synthesises the logic onto sky130_fd_sc_hd with the flow's own synthesis.
+       pulses_typ estimates the logic's active current from that netlist with OpenSTA at tt,
+       with the switching of a gate-level run of the same netlist, and adds it to supply_ma as
+       an estimate. The flow testbench prints its slack, route violations and routed power.
+     - pulses_typ (logic_ma, supply_ma), flow testbench (power_uw), datasheet
+   * - D5
+     - A gate-level copy of the logic running in the sleep deck adds about 2,100 transistors to
+       four runs for about 20 nA of leakage, and the plan opened a header switch on a rule that
+       disagreed with the work item.
+     - costs CPU, and two rules disagree
+     - The sleep deck keeps the running loop with the logic in d_cosim and adds the synthesised
+       netlist on transistors, held in its power-down state on a supply source of its own,
+       whose current is added to supply_ua. A header switch follows only if that current
+       exceeds 0.4 uA at ff and 85 C.
+     - sleep at every corner (logic_ua beside supply_ua)

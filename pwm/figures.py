@@ -84,8 +84,8 @@ def width_error_lsb(widths, codes, lsb=LSB):
     return float(max(errors))
 
 
-def tap_linearity(node_rises):
-    """Worst |DNL| and |INL| in LSB of the node edge times of one pass through the line.
+def tap_profile(node_rises):
+    """DNL of each of the 32 steps and INL of each of the 33 edges, in LSB.
 
     The LSB is the mean step, so the 32 steps add up to the measured line delay.
     """
@@ -96,8 +96,12 @@ def tap_linearity(node_rises):
     if np.any(steps <= 0):
         raise WaveError("node edges out of order")
     lsb = (times[-1] - times[0]) / 32
-    dnl = steps / lsb - 1
-    inl = (times - times[0]) / lsb - np.arange(33)
+    return steps / lsb - 1, (times - times[0]) / lsb - np.arange(33)
+
+
+def tap_linearity(node_rises):
+    """Worst |DNL| and |INL| in LSB of the node edge times of one pass through the line."""
+    dnl, inl = tap_profile(node_rises)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 

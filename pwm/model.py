@@ -44,6 +44,19 @@ class Parameters:
             raise ModelError("a delay is negative or not a number")
         return values
 
+    @classmethod
+    def read(cls, path):
+        """The parameters from a file that write() made."""
+        try:
+            values = [float(line) for line in Path(path).read_text().split("\n") if line.strip()]
+        except ValueError:
+            raise ModelError(f"{path}: a line is not one number") from None
+        if len(values) != 2 * TAPS + 6:
+            raise ModelError(f"{path}: {len(values)} delays, {2 * TAPS + 6} expected")
+        ns = [value * 1e-9 for value in values]
+        return cls(tap=ns[:TAPS], ref=ns[TAPS], fb=ns[TAPS + 1], t8=ns[TAPS + 2], t24=ns[TAPS + 3],
+                   mux=ns[TAPS + 4:2 * TAPS + 4], set_offset=ns[-2], reset_offset=ns[-1])
+
     def write(self, path):
         """The parameter file of tapline_model, one delay in ns a line."""
         Path(path).write_text("".join(f"{value * 1e9:.17g}\n" for value in self.values()))
@@ -102,3 +115,11 @@ def run(parameters, codes, folder, vvp=VVP):
     if len(pulses) != len(codes):
         raise ModelError(f"{len(pulses)} whole pulses for {len(codes)} codes:\n{output.strip()}")
     return pulses
+
+
+def width_errors(parameters, codes, folder, vvp=VVP):
+    """W(c) - W(c_ref) - (c - c_ref) LSB in LSB for each code, against code 2064's width."""
+    codes = [figures.CODE_REF, *codes]
+    widths = np.array([width for _, width in run(parameters, codes, folder, vvp)])
+    steps = np.array(codes[1:]) - codes[0]
+    return (widths[1:] - widths[0] - steps * figures.LSB) / figures.LSB

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from pwm import figures
+from pwm import figures, logic_power
 from pwm.waves import WaveError, crossings, mean_between, read_wrdata
 
 PERIOD = figures.PERIOD
+FRAME_CYCLES = 128
 
 
 def load(name, columns):
@@ -71,7 +72,19 @@ def loop():
     return result
 
 
+def frame_period(starts):
+    """Clock period from the starts of successive frames, 128 cycles apart."""
+    spacing = np.diff(np.asarray(starts, dtype=float)) / FRAME_CYCLES
+    if len(spacing) == 0:
+        raise WaveError("one frame start gives no period")
+    if np.ptp(spacing) > 1e-3 * np.mean(spacing) or abs(np.mean(spacing) / PERIOD - 1) > 0.01:
+        cycles = ", ".join(f"{value * 1e9:.4f}" for value in spacing)
+        raise WaveError(f"frames start {cycles} ns a cycle apart, not {PERIOD * 1e9:g} ns")
+    return float(np.mean(spacing))
+
+
 def pulses_typ():
+    """Widths of the three frames, and the supply current of the transistors and the estimated logic."""
     time, waves = load("pulses_typ", ["pd", "pwm", "vctrl", "supply"])
     vdd = supply_voltage(waves)
     pulses = figures.pulse_widths(crossings(time, waves["pwm"], vdd / 2),
@@ -82,10 +95,19 @@ def pulses_typ():
     widths = [width for _, width in measured]
     codes = [figures.CODE_REF, figures.CODE_HIGH, figures.CODE_LOW]
     frames_start = measured[0][0]
-    current = -mean_between(time, waves["supply"], frames_start, frames_start + 256 * PERIOD)
+    transistors = -mean_between(time, waves["supply"], frames_start, frames_start + 256 * PERIOD) * 1e3
+
+    # logic, which runs in d_cosim and draws nothing in the deck
+    period = frame_period([start for start, _ in measured])
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "logic_power"
+    logic = logic_power.estimate(logic_power.NETLIST, folder, period)["logic_ma"]
+    print(logic_power.NOTE.format(cycles=logic_power.CYCLES))
+
     result = {
         "width_error_lsb": figures.width_error_lsb(widths, codes),
-        "supply_ma": current * 1e3,
+        "transistor_ma": transistors,
+        "logic_ma": logic,
+        "supply_ma": transistors + logic,
         "vctrl_ref_frame": float(np.interp(frames_start, time, waves["vctrl"])),
     }
     for label, (_, width) in zip(["ref", "high", "low"], measured):
@@ -94,7 +116,8 @@ def pulses_typ():
 
 
 def sleep():
-    time, waves = load("sleep", ["pd", "node0", "supply"])
+    """Power-down current of the IP and of the logic's netlist on its own supply, and their sum."""
+    time, waves = load("sleep", ["pd", "node0", "supply", "logic"])
     vdd = supply_voltage(waves)
     rises = crossings(time, waves["pd"], vdd / 2)
     if len(rises) != 1:
@@ -102,8 +125,10 @@ def sleep():
     entry = float(rises[0])
     if np.interp(entry, time, waves["node0"]) < vdd / 2:
         raise WaveError("pd was asserted while node 0 was low")
-    current = -mean_between(time, waves["supply"], entry + 15 * PERIOD, entry + 30 * PERIOD)
-    return {"supply_ua": current * 1e6}
+    start, stop = entry + 15 * PERIOD, entry + 30 * PERIOD
+    ip = -mean_between(time, waves["supply"], start, stop)
+    logic = -mean_between(time, waves["logic"], start, stop)
+    return {"ip_ua": ip * 1e6, "logic_ua": logic * 1e6, "supply_ua": (ip + logic) * 1e6}
 
 
 BENCHES = {"wake": wake, "loop": loop, "pulses_typ": pulses_typ, "sleep": sleep}
@@ -115,7 +140,7 @@ def main(argv):
         return 2
     try:
         result = BENCHES[argv[1]]()
-    except (OSError, WaveError) as error:
+    except (OSError, WaveError, logic_power.PowerError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     figures.print_figures(result)

@@ -44,6 +44,13 @@ def voice(parameters, folder, vvp=model.VVP):
     return sndr.sndr(output, rate, sndr.FREQUENCY), sndr.spectrum(output, rate, sndr.FREQUENCY)
 
 
+def write_profile(path, edges):
+    """Each step's DNL and the INL at its end, for the datasheet's plot."""
+    dnl, inl = figures.tap_profile(edges)
+    np.savetxt(path, np.column_stack([np.arange(1, 33), dnl, inl[1:]]), fmt=["%d", "%.6f", "%.6f"],
+               header="step dnl_lsb inl_lsb", comments="")
+
+
 def main():
     try:
         env = environment()
@@ -54,6 +61,7 @@ def main():
         taps = [delays[name] for name in fit.TAPS]
         edges = np.append(taps, taps[0] + PERIOD)
         dnl, inl = figures.tap_linearity(edges)
+        write_profile(env["folder"] / "linearity.txt", edges)
         sndr_a_db, (frequency, level) = voice(model_parameters(delays), env["folder"])
         np.savetxt(env["folder"] / "spectrum.txt", np.column_stack([frequency, level]),
                    header="frequency_hz level_db", comments="")

@@ -188,3 +188,31 @@ def test_a_bad_edges_file_fails(tmp_path, text):
     (tmp_path / "edges.txt").write_text(text)
     with pytest.raises(ModelError):
         model.read_edges(tmp_path / "edges.txt")
+
+
+def test_a_parameter_file_reads_back_as_written(tmp_path):
+    parameters = made_up()
+    parameters.write(tmp_path / "params.txt")
+    again = Parameters.read(tmp_path / "params.txt")
+    assert again.values() == pytest.approx(parameters.values(), rel=1e-12, abs=1e-24)
+    assert again.reset_offset == pytest.approx(0.93e-9) and again.set_offset == pytest.approx(0.81e-9)
+    assert again.t8 < again.t24
+
+
+@pytest.mark.parametrize("text", ["", "1.0\n" * 69, "1.0\n" * 71, "1.0\n" * 69 + "one\n"])
+def test_a_garbled_parameter_file_does_not_read(tmp_path, text):
+    (tmp_path / "params.txt").write_text(text)
+    with pytest.raises(ModelError):
+        Parameters.read(tmp_path / "params.txt")
+
+
+def test_width_errors_show_a_late_tap_at_its_own_codes_only(vvp, tmp_path):
+    # Tap 5 is 0.3 LSB late and tap 16, that of the reference code, is exact.
+    errors = np.zeros(32)
+    errors[5] = femtoseconds(0.3 * LSB)
+    parameters = made_up(errors)
+    codes = [37, 38, 32 * 50 + 5, 4063, 32]
+    result = model.width_errors(parameters, codes, tmp_path, vvp)
+    mux = [parameters.mux[code % 32] - parameters.mux[16] for code in codes]
+    expected = np.array([0.3, 0, 0.3, 0, 0]) + np.array(mux) / LSB
+    assert result == pytest.approx(expected, abs=1e-6)

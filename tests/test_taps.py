@@ -40,3 +40,16 @@ def test_a_step_in_the_line_lowers_the_figure_either_way(vvp, tmp_path, sign):
     delays = even_line({k: sign * 0.75 * LSB for k in range(16, 32)})
     edges = np.append([delays[name] for name in fit.TAPS], delays["tap0"] + PERIOD)
     assert figures.tap_linearity(edges)[0] == pytest.approx(0.75)
+
+
+def test_the_profile_file_places_each_step_error_at_its_own_step(tmp_path):
+    # Tap 5 late by 0.4 LSB lengthens step 5 and shortens step 6.
+    delays = even_line({5: 0.4 * LSB})
+    edges = np.append([delays[name] for name in fit.TAPS], delays["tap0"] + PERIOD)
+    taps.write_profile(tmp_path / "linearity.txt", edges)
+    table = np.loadtxt(tmp_path / "linearity.txt", skiprows=1)
+    assert open(tmp_path / "linearity.txt").readline().split() == ["step", "dnl_lsb", "inl_lsb"]
+    assert table.shape == (32, 3)
+    assert table[4, 1] == pytest.approx(0.4) and table[5, 1] == pytest.approx(-0.4)
+    assert table[4, 2] == pytest.approx(0.4) and table[5, 2] == pytest.approx(0)
+    assert np.all(np.abs(np.delete(table[:, 1], [4, 5])) < 1e-9)
