@@ -1,0 +1,11 @@
+Sleep runs three times longer with the logic on transistors
+===========================================================
+
+The synthesised logic held in power-down in the sleep deck adds 1968 transistors to about 900
+of the IP, and ngspice evaluates each of them at every timepoint although none of their nodes
+moves. Device bypass saved about 6 % on the logic alone. The sleep run at ff_cold went from
+392 s to 1316 s of CPU, about an hour more over the four corners.
+
+The loop now runs 45 cycles before pd instead of 60, which is past lock at every corner (42
+cycles at most in wake), and the current is still averaged over cycles 15 to 30 after entry.
+The run at ss_hot took 871 s of CPU with the logic in it, on a machine shared with a CI run.

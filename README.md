@@ -34,9 +34,12 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 delay_line and replica_bias are drawn in Magic and every row below runs them extracted
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `.ci/run` on a clean
-clone of e926f19 with an empty HOME (`signoff run -j 8` on each configuration, every corner).
+clone of e5702d5 with an empty HOME (`signoff run -j 8` on each configuration, every corner).
 The voice rows and mux_spread come from the model, fitted from transistor runs of the same
-testbench; every other row is a transistor figure.
+testbench. The logic rows come from Icarus and the stock OpenROAD flow. Every other row is a
+transistor figure. Every configuration ended SIGNOFF PASS in that run, and later commits change only documents,
+plots and the pending list. doc/datasheet.md gives
+every figure with its source and the main curves.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -49,8 +52,8 @@ testbench; every other row is a transistor figure.
 | even_taps | taps.dnl_lsb at the tap outputs, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.173 (worst sample) | | | | extracted line and bias | met |
 | voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.72 (worst sample) | | | | model | met |
 | voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.72 (worst sample) | | | | model | met (stretch) |
-| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.118 | | | | extracted line and bias | met on the transistors; the logic's current is not in it yet |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.202 | 0.176 | 0.176 | 0.266 | extracted line and bias | met |
+| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.146 | | | | extracted line and bias, 0.118 mA, with the logic's 0.028 mA estimated | met |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.208 | 0.178 | 0.178 | 0.288 | extracted line and bias, with the logic's netlist on transistors | met |
 | model_agree | pulses.model_error_lsb | ≤ 0.2 LSB | 0.064 | 0.050 | 0.115 | 0.041 | model against extracted line and bias | met |
 | mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.013 | 0.011 | 0.013 | 0.031 | model fit, extracted line and bias | met |
 | reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.302 | extracted line and bias | met |
@@ -63,11 +66,38 @@ testbench; every other row is a transistor figure.
 | buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 86.5 | 83.3 | 82.5 | 91.5 | schematic | met |
 | buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.3 | 2.7 | 5.6 | 2.6 | schematic | met |
 | buffer_offset_mismatch | pump.buffer_offset_mv, mean ± 3σ of 20 samples at tt | ≤ 5 mV | 4.20 | | | | schematic | met |
-| logic and flow rows | | | | | | | | not built yet, pending |
+| logic_bench | logic.failures | 0 | 0 | | | | logic in Icarus, around the model | met |
+| logic_reset | logic.reset_unknown_outputs | 0 | 0 | | | | logic in Icarus | met |
+| flow_setup_slack | flow.setup_slack_ns, slow and fast views, 5 % derate | ≥ 0 ns | 4.298 | | | | routed block | met |
+| flow_hold_slack | flow.hold_slack_ns, slow and fast views, 5 % derate | ≥ 0 ns | 0.131 | | | | routed block | met |
+| flow_route_violations | flow.route_violations | 0 | 0 | | | | routed block | met |
+
+The logic's current is not simulated on transistors while it runs, because the logic runs in
+ngspice through d_cosim. pulses_typ adds an estimate of its active current, 0.028 mA, made with
+OpenSTA at tt from the synthesised netlist with the switching of a gate-level Icarus run over
+the ref and high frames and the clock period of the run. The flow testbench reports 74.7 µW
+(41.5 µA at 1.8 V) for the routed block at tt, with its clock trees and hold buffers, from the
+switching of its own gate-level run. Both are estimates from Liberty. In power-down the sleep
+deck holds the synthesised netlist on transistors on a supply of its own, and its 2 to 21 nA
+are added to supply_ua. That is far below the 0.4 µA at which the logic would need a header
+switch, so it has none.
+
+The routed logic has 276 cells (158 after synthesis, with tap cells and the flow's buffers
+added) on a core of 4414 µm². The flow times the kit's ss 1.60 V and ff 1.95 V views at -40 °C,
+the nearest that the kit has to the cold end of the range, which is slower than 85 °C at 1.60 V.
+
+The planted logic fault (tests/faults/reset_window_late.patch, the reset window of taps 0 to 15
+opened one cycle late, which makes code 1056 as wide as 1088) is caught by logic_bench, and the
+planted mux fault (tests/faults/tap_mux_root_selects.patch, two root selects of the mux
+swapped) by mux_spread in the model testbench.
 
 The voice figure holds the mismatch of the line and its tap buffers and the quantisation of the
 12-bit modulator. ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the noise of the clocked circuit is not in this figure.
+transient, so the noise of the clocked circuit is not in this figure. `make jitter` estimates
+the line's jitter at tt from `.noise` of its starving devices at the locked vctrl: 77 ps rms at
+the last tap (0.063 LSB), of which 29 ps comes from the stages' own white noise and the rest
+from noise between the loop's bandwidth and the clock taken as moving the whole line
+(datasheet, Noise).
 
 The drawn cells pass their own configurations: DRC clean in KLayout and Magic, LVS matched,
 and one row each (element_spread of the line at a fixed stand-in bias, 1.5 to 3.7 %, at most
@@ -107,30 +137,40 @@ extracted line and bias, 76.0 dB A-weighted).
 
 ![replica_bias, drawn](doc/replica_bias_layout.png)
 
-The block testbenches (line_bias, pfd_pump, mux_combiner and loop) carry no rows and are not
+The block testbenches (line_bias, pfd_pump, mux_combiner, loop and jitter) carry no rows and are not
 run by `signoff run`. `signoff sim signoff/tapline.toml BENCH --corner tt` runs one of them at
 one corner. The loop testbench prints the terms of the static phase error (settled error,
 ref and fb skew, up and dn widths).
 
 ## Run times
 
-Every testbench runs on one thread, and `signoff run -j 8` runs eight at a time. In the
-clean-clone run of e926f19 other simulations shared the 8 cores for most of the run, so each
-testbench took about 1.5 times its time on an idle machine (wake at tt took 28 min in earlier
-runs on an idle machine, 42 min here). `make test` took 97 min and 10.5 CPU-hours (user time of
-`.ci/run`) in that run. The trim search before each command testbench takes about 75 s.
+Every testbench runs on one thread, and `signoff run -j 8` runs eight at a time. The clean-clone
+`.ci/run` of e5702d5 took 95 min on 8 cores and 11.2 CPU-hours (user time of `.ci/run`), with
+one other simulation sharing the machine for its first 15 min. That is over the 90 min and
+9 CPU-hours that CI may take (ci_time, pending). The times below are each run's wall time in
+that run, which is its CPU time within a few per cent. The trim search before each command
+testbench takes about 75 s.
 
-| Testbench | Form | Cycles of the whole circuit | Wall time a run in the e926f19 run |
-|---|---|---|---|
-| wake | deck | 225 | 39 to 44 min |
-| pulses_typ | deck, tt only | 435 | 72 min |
-| pulses | command, trim search, whole circuit, then the model fit | 302 | 51 to 57 min |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 25 to 27 min |
-| sleep | deck, at 85 °C | 91 | 7 to 9 min |
-| reset | command, trim search then whole circuit | 40 | 5 to 7 min |
-| taps | command, line and bias, then the model's SNDR, 20 samples at tt | none | 2 to 3 min a sample |
-| pump | command, trim search, then detector, pump and buffer, 20 samples at tt | none | 2 to 3 min a sample |
-| model | command, trim search, then line, bias, mux and combiner for the fit | none | 3 min a corner |
+| Testbench | Form | Cycles of the whole circuit | Time a run | Runs | CPU in all |
+|---|---|---|---|---|---|
+| pulses | command, trim search, whole circuit, then the model fit | 302 | 43 to 51 min | 4 | 3.1 h |
+| wake | deck | 225 | 27 to 31 min | 4 | 1.9 h |
+| sleep | deck at 85 °C, with the logic's netlist on transistors | 76 | 16 to 18 min | 4 | 1.1 h |
+| pump | command, trim search, then detector, pump and buffer | none | 2.3 to 3.2 min | 4 corners and 20 samples | 1.1 h |
+| pulses_typ | deck, tt only | 435 | 61 min | 1 | 1.0 h |
+| taps | command, line and bias, then the model's SNDR | none | 2.3 to 3.0 min | 20 samples at tt | 0.9 h |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 26 to 28 min | 2 | 0.9 h |
+| reset | command, trim search then whole circuit | 40 | 5 to 7 min | 4 | 0.4 h |
+| model | command, trim search, then line, bias, mux and combiner for the fit | none | 4.3 to 4.6 min | 4 | 0.3 h |
+| planted faults | pump at 4 corners, model at 4 corners, logic | | 7.5 min wall | | about 0.5 h |
+| flow | command, the stock OpenROAD flow and its reports | | 2.2 min | 1 | |
+| logic | command, two Icarus testbenches | | 0.2 min | 1 | |
+| unit tests | pytest, one of them runs the flow | | 3 min | 1 | |
+
+The run started the testbenches in the order of the rows that use them, so the four wake runs,
+pulses_typ and three pulses runs took the eight threads first and the fourth pulses run waited
+for a wake run. The schematic-only blocks at four corners and the 40 mismatch samples filled the
+threads that those runs left.
 
 Nearly all of that time is device evaluation. The reset deck at tt, run with `rusage all` on
 the same sources while other runs shared the machine, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
@@ -144,7 +184,7 @@ the transient settings set.
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
-make          # builds the logic, the model and the two layouts, runs the taps testbench at tt, draws doc/spectrum.png
+make          # synthesises the logic, builds the model and the two layouts, runs the taps testbench at tt, draws doc/spectrum.png
 make test     # what CI runs: unit tests, then signoff run on every configuration in signoff/
 ```
 
@@ -159,7 +199,12 @@ signoff/delay_line.toml and signoff/replica_bias.toml (DRC, LVS, extraction and 
 drawn cell) and last on signoff/tapline.toml, whose verdict is the last line. `.ci/run`
 installs what the project uses and then runs `make test`.
 
-Two more targets run outside CI and their results are recorded in doc/:
+Four more targets run outside CI and their results are recorded in doc/:
+
+- `make datasheet-plots` draws the datasheet's curves (doc/wake_corners.png, width_error.png,
+  tap_linearity.png and spectrum_worst.png) from the run folder of a finished `make test`, or
+  from `SIGNOFF_RUN=FOLDER`. The committed plots come from the clean-clone run of e5702d5.
+- `make jitter` runs the jitter deck at tt, the `.noise` estimate of the line's edge jitter.
 
 - `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient
   settings and four candidates (trtol 1, a 50 ps step, bypass off, and a 25 ps step with
@@ -169,7 +214,8 @@ Two more targets run outside CI and their results are recorded in doc/:
   resistors and capacitors at the opposite extreme).
 
 The project needs these tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic,
-Netgen and KLayout, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
+Netgen, KLayout, Yosys with read_slang, OpenROAD and OpenSTA, OpenROAD-flow-scripts under
+`FLOW_HOME`, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
 `PDK_ROOT`, and `signoff`, which judges every figure against the locked limits in
 signoff/tapline.limits.toml. The last line of `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -181,8 +227,9 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pen
 | cells/ | one SPICE subcircuit a block, the top cell tapline.spice, and estimated routes between blocks in cells/wires/ |
 | layout/ | Magic Tcl scripts that draw delay_line and replica_bias from the kit's device generators, and the PNG plotter |
 | rtl/ | tapline_ctrl.sv, the control logic, run in ngspice through d_cosim and Icarus, and the real-number model tapline_model.sv with its frame testbench |
-| benches/ | plain ngspice testbenches, their shared stimulus and transient settings, and the configurations of `make convergence` and `make crossings` |
+| flow/ | the stock OpenROAD flow's configuration of the logic, its constraints, its report script and the gate-level stimulus of its power figure |
+| benches/ | plain ngspice testbenches, their shared stimulus and transient settings, the logic's Icarus testbenches and power estimate, and the configurations of `make convergence` and `make crossings` |
 | pwm/ | measurement scripts, the trim search, the command testbenches, the model's fit and the SNDR script |
 | tests/ | unit tests of the measurement scripts, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole IP, and delay_line and replica_bias drawn), the locked limits and the pending list |
-| doc/ | design review table, design notes, failure notes and plots |
+| doc/ | the datasheet, design review table, design notes, failure notes and plots |
