@@ -307,8 +307,10 @@ SNDR computed from pulse edges.
        four runs for about 20 nA of leakage, and the plan opened a header switch on a rule that
        disagreed with the work item.
      - costs CPU, and two rules disagree
-     - The sleep deck keeps the running loop with the logic in d_cosim and adds the synthesised
-       netlist on transistors, held in its power-down state on a supply source of its own,
-       whose current is added to supply_ua. A header switch follows only if that current
-       exceeds 0.4 uA at ff and 85 C.
+     - The sleep testbench keeps the running loop with the logic in d_cosim and adds the
+       synthesised netlist on transistors, held in its power-down state on a supply source of
+       its own, whose current is added to supply_ua. The held netlist moves nothing, so it is
+       solved at its operating point in a deck of its own rather than at every timepoint of
+       the loop's transient. A header switch follows only if that current exceeds 0.4 uA at
+       ff and 85 C.
      - sleep at every corner (logic_ua beside supply_ua)

@@ -115,23 +115,7 @@ def pulses_typ():
     return result
 
 
-def sleep():
-    """Power-down current of the IP and of the logic's netlist on its own supply, and their sum."""
-    time, waves = load("sleep", ["pd", "node0", "supply", "logic"])
-    vdd = supply_voltage(waves)
-    rises = crossings(time, waves["pd"], vdd / 2)
-    if len(rises) != 1:
-        raise WaveError(f"pd rises {len(rises)} times, expected once")
-    entry = float(rises[0])
-    if np.interp(entry, time, waves["node0"]) < vdd / 2:
-        raise WaveError("pd was asserted while node 0 was low")
-    start, stop = entry + 15 * PERIOD, entry + 30 * PERIOD
-    ip = -mean_between(time, waves["supply"], start, stop)
-    logic = -mean_between(time, waves["logic"], start, stop)
-    return {"ip_ua": ip * 1e6, "logic_ua": logic * 1e6, "supply_ua": (ip + logic) * 1e6}
-
-
-BENCHES = {"wake": wake, "loop": loop, "pulses_typ": pulses_typ, "sleep": sleep}
+BENCHES = {"wake": wake, "loop": loop, "pulses_typ": pulses_typ}
 
 
 def main(argv):

@@ -5,8 +5,9 @@ from pwm.spice import SimulationError, environment, kit_cells, printed, run
 
 KIT = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
 RANGE = 0.15
-TRIM_RUNS = 6  # lands within 13 mV of the eight-run trim, well inside the buffer's 0.15 V range
-CYCLES = 4
+# From the first cycle after the first equal pair of edges, each cycle's net charge was the same
+# within 0.3 % over six cycles at tt, so two are averaged.
+CYCLES = 2
 FIGURES = ["icp_up_ua", "icp_dn_ua", "match_pct", "buffer_offset_mv", "buffer_range_error_mv",
            "buffer_pm_deg", "reset_ps", "offset_ps"]
 
@@ -82,7 +83,7 @@ Vinject looped minus dc 0 ac 1
 
 def control(vlock):
     period = figures.PERIOD
-    start = 10e-9 + 2.5 * period
+    start = 10e-9 + 1.5 * period
     stop = start + CYCLES * period
     return f"""
 * CURRENTS AND BUFFER OFFSET AT LOCK
@@ -141,7 +142,7 @@ def deck(env, vlock):
 def main():
     try:
         env = environment()
-        vlock = trim.locked_vctrl(env, TRIM_RUNS)
+        vlock = trim.locked_vctrl(env)
         values = printed(run("pump", deck(env, vlock), env["folder"]), FIGURES)
     except (SimulationError, OSError) as failure:
         print(f"pump: {failure}", file=sys.stderr)

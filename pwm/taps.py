@@ -20,7 +20,7 @@ RESET_OFFSET = 550e-12
 
 def record(vdd):
     nodes = " ".join(f"v({name})" for name in RECORDED)
-    return f"""tran 50p {(FIRST_EDGE + EDGES + 2) * PERIOD} 0 50p
+    return f"""tran 50p {(trim.CLOCK_START + FIRST_EDGE + EDGES + 1) * PERIOD} 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt {nodes}

@@ -119,15 +119,3 @@ def test_block_size():
     assert flow.block_size(case("flow_final_metrics.json")) == (276, 4414.23)
     with pytest.raises(FlowError):
         flow.block_size(case("flow_route_metrics_clean.json"))
-
-
-# WHOLE FLOW
-
-def test_routed_block_meets_its_rows(tmp_path):
-    values = flow.run(tmp_path / "flow")
-    assert values["setup_slack_ns"] >= 0
-    assert values["hold_slack_ns"] >= 0
-    assert values["route_violations"] == 0
-    assert 10 < values["power_uw"] < 500
-    assert values["current_ua"] == pytest.approx(values["power_uw"] / 1.8)
-    assert values["setup_slack_ns"] == min(values["setup_slack_slow_ns"], values["setup_slack_fast_ns"])

@@ -81,39 +81,6 @@ def test_frame_period():
         post.frame_period([100e-9])
 
 
-# SLEEP CURRENTS
-
-def write_sleep(folder, columns):
-    time = np.linspace(0, 3555e-9, 3556)
-    entry = 60.25 * PERIOD
-    values = {
-        "v(pd)": np.where(time > entry, 1.98, 0.0),
-        "v(xdut.xline.n0)": np.full_like(time, 1.98),
-        "i(vdd)": np.where(time > entry + 10 * PERIOD, -0.2e-6, -40e-6),
-        "i(vlogic)": np.full_like(time, -0.03e-6),
-    }
-    names = ["time", *columns]
-    data = np.column_stack([time] + [values[name] for name in columns])
-    np.savetxt(folder / "sleep.txt", data, header=" ".join(names), comments="")
-
-
-def test_sleep_known_answer(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
-    write_sleep(tmp_path, ["v(pd)", "v(xdut.xline.n0)", "i(vdd)", "i(vlogic)"])
-    result = post.sleep()
-    assert result["ip_ua"] == pytest.approx(0.2, rel=1e-6)
-    assert result["logic_ua"] == pytest.approx(0.03, rel=1e-6)
-    assert result["supply_ua"] == pytest.approx(0.23, rel=1e-6)
-
-
-def test_sleep_without_logic_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_sleep(tmp_path, ["v(pd)", "v(xdut.xline.n0)", "i(vdd)"])
-    with pytest.raises(WaveError):
-        post.sleep()
-
-
 # LOCKED SUPPLY CURRENT
 
 def write_pulses(folder, period):

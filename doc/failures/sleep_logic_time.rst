@@ -9,3 +9,10 @@ moves. Device bypass saved about 6 % on the logic alone. The sleep run at ff_col
 The loop now runs 45 cycles before pd instead of 60, which is past lock at every corner (42
 cycles at most in wake), and the current is still averaged over cycles 15 to 30 after entry.
 The run at ss_hot took 871 s of CPU with the logic in it, on a machine shared with a CI run.
+
+That still cost about 11 minutes a corner for a current that does not change, so the held
+netlist left the loop's transient. The sleep testbench is now a command that runs the loop on
+the whole circuit, as before, and then the held netlist alone in a deck of its own, where its
+current is that of the operating point. In the transient the held netlist never moved from its
+operating point either, because its inputs are constant and its supply is its own, so both
+decks solve the same equations for it.

@@ -78,8 +78,8 @@ OpenSTA at tt from the synthesised netlist with the switching of a gate-level Ic
 the ref and high frames and the clock period of the run. The flow testbench reports 74.7 µW
 (41.5 µA at 1.8 V) for the routed block at tt, with its clock trees and hold buffers, from the
 switching of its own gate-level run. Both are estimates from Liberty. In power-down the sleep
-deck holds the synthesised netlist on transistors on a supply of its own, and its 2 to 21 nA
-are added to supply_ua. That is far below the 0.4 µA at which the logic would need a header
+testbench solves the synthesised netlist on transistors at its operating point, held on a
+supply of its own, and its 2 to 21 nA are added to supply_ua. That is far below the 0.4 µA at which the logic would need a header
 switch, so it has none.
 
 The routed logic has 276 cells (158 after synthesis, with tap cells and the flow's buffers

@@ -126,8 +126,9 @@ for it. Two figures stand in:
   pulses_typ's supply_ma. The flow testbench reports 74.7 µW, 41.5 µA at 1.8 V, for the routed block at tt
   (its own gate-level run of the routed netlist, clock trees and hold buffers included).
   Both are estimates from Liberty, not transistor figures.
-- Power-down: the synthesised netlist runs on transistors in the sleep deck, held in its
-  power-down state on a supply source of its own, and its current is added to supply_ua.
+- Power-down: the sleep testbench solves the synthesised netlist on transistors at its
+  operating point, held in its power-down state on a supply source of its own, and adds its
+  current to supply_ua.
   It stays far below the 0.4 µA at which a header switch for the logic's supply would be
   needed, so there is none.
 
