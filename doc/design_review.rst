@@ -274,6 +274,11 @@ SNDR computed from pulse edges.
        after the clock returns instead of 200, wake ends 225 cycles after the release instead
        of 252, the voice figure comes from the 20 mismatch runs that even_taps already makes,
        and the planted mux fault aims at the model testbench (a few CPU-minutes a corner).
+       With the logic built, the trim search before each command testbench became four
+       short secant runs on the line's speed instead of eight regula falsi runs, the sleep
+       testbench solves the held logic apart from the loop's transient and starts the loop
+       from the trimmed vctrl, and the pump testbench averages its net charge over two
+       settled cycles instead of four.
      - CPU time of each testbench in the README, ci_time
    * - D2
      - The taps testbench simulates only the line and bias, so a slip in the mux's selects

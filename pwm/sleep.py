@@ -94,7 +94,7 @@ def main():
     try:
         env = environment()
         if not NETLIST.is_file():
-            raise SimulationError(f"no {NETLIST}: make it with make synth")
+            raise SimulationError(f"no {NETLIST}: make it with make rtl")
         vctrl = trim.locked_vctrl(env)
         run("sleep", whole_circuit(env, "tapline power-down current entered from a running loop",
                                    loop_stimulus(vctrl)), env["folder"])

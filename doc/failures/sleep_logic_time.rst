@@ -15,4 +15,7 @@ netlist left the loop's transient. The sleep testbench is now a command that run
 the whole circuit, as before, and then the held netlist alone in a deck of its own, where its
 current is that of the operating point. In the transient the held netlist never moved from its
 operating point either, because its inputs are constant and its supply is its own, so both
-decks solve the same equations for it.
+decks solve the same equations for it. The loop also starts from the trimmed vctrl
+instead of waking from minimum delay, so it runs 8 cycles at lock before pd instead of 45. In
+the clean-clone run of 0616215 a sleep run took 3.1 to 3.4 min, trim search included, and the
+held netlist drew 2 to 21 nA, as it had in the transient.

@@ -19,4 +19,5 @@ and runs four times. The clock starts a quarter period in, since the line and bi
 their operating point, and each run stops at 4.25 periods. On the drawn line at the four
 corners and two mismatch samples, the third and fourth runs were within 0.02 LSB of one
 period, about the scatter that device bypass leaves in a single delay, at about a third of the
-old cost.
+old cost. In the clean-clone run of 0616215 a search took 31 to 60 s, where in
+that of e5702d5 six Illinois runs took 75 to 109 s and eight took 109 to 144 s.

@@ -34,11 +34,11 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 delay_line and replica_bias are drawn in Magic and every row below runs them extracted
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `.ci/run` on a clean
-clone of e5702d5 with an empty HOME (`signoff run -j 8` on each configuration, every corner).
+clone of 0616215 with an empty HOME (`signoff run -j 8` on each configuration, every corner).
 The voice rows and mux_spread come from the model, fitted from transistor runs of the same
 testbench. The logic rows come from Icarus and the stock OpenROAD flow. Every other row is a
 transistor figure. Every configuration ended SIGNOFF PASS in that run, and later commits change only documents,
-plots and the pending list. doc/datasheet.md gives
+plots, the pending list and the wording of one error message. doc/datasheet.md gives
 every figure with its source and the main curves.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
@@ -48,24 +48,24 @@ every figure with its source and the main curves.
 | startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.388 | 0.552 | 0.607 | 0.284 | extracted line and bias | met |
 | loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.072 | 0.103 | 0.082 | 0.130 | extracted line and bias | met |
 | exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.059 | | | | extracted line and bias | met |
-| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.063 | 0.024 | 0.015 | 0.058 | extracted line and bias | met |
-| even_taps | taps.dnl_lsb at the tap outputs, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.173 (worst sample) | | | | extracted line and bias | met |
-| voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.72 (worst sample) | | | | model | met |
-| voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.72 (worst sample) | | | | model | met (stretch) |
+| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.030 | 0.103 | 0.050 | 0.070 | extracted line and bias | met |
+| even_taps | taps.dnl_lsb at the tap outputs, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.157 (worst sample) | | | | extracted line and bias | met |
+| voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.75 (worst sample) | | | | model | met |
+| voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.75 (worst sample) | | | | model | met (stretch) |
 | battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.146 | | | | extracted line and bias, 0.118 mA, with the logic's 0.028 mA estimated | met |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.208 | 0.178 | 0.178 | 0.288 | extracted line and bias, with the logic's netlist on transistors | met |
-| model_agree | pulses.model_error_lsb | ≤ 0.2 LSB | 0.064 | 0.050 | 0.115 | 0.041 | model against extracted line and bias | met |
-| mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.013 | 0.011 | 0.013 | 0.031 | model fit, extracted line and bias | met |
-| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.302 | extracted line and bias | met |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.207 | 0.176 | 0.176 | 0.287 | extracted line and bias, with the logic's netlist on transistors | met |
+| model_agree | pulses.model_error_lsb | ≤ 0.2 LSB | 0.083 | 0.079 | 0.122 | 0.062 | model against extracted line and bias | met |
+| mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.013 | 0.009 | 0.013 | 0.031 | model fit, extracted line and bias | met |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.612 | 0.303 | extracted line and bias | met |
 | relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 40 | | 41 | extracted line and bias | met |
-| relock_error | relock.relock_error_lsb, cycles 100 to 120 | ≤ 0.25 LSB | | 0.087 | | 0.020 | extracted line and bias | met |
-| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 14.3 | 36.1 | 35.7 | 22.1 | extracted line and bias, schematic detector and pump | met |
+| relock_error | relock.relock_error_lsb, cycles 100 to 120 | ≤ 0.25 LSB | | 0.089 | | 0.053 | extracted line and bias | met |
+| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 14.2 | 37.4 | 35.6 | 22.1 | extracted line and bias, schematic detector and pump | met |
 | pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 46.3 (worst sample) | | | | extracted line and bias, schematic detector and pump | met |
 | pump_match | pump.match_pct | ≤ 5 % | 1.3 | 0.6 | 0.9 | 2.0 | extracted line and bias, schematic detector and pump | met |
 | pump_reset_width | pump.reset_ps | 150 to 600 ps | 349 | 511 | 524 | 249 | schematic | met |
-| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 86.5 | 83.3 | 82.5 | 91.5 | schematic | met |
-| buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.3 | 2.7 | 5.6 | 2.6 | schematic | met |
-| buffer_offset_mismatch | pump.buffer_offset_mv, mean ± 3σ of 20 samples at tt | ≤ 5 mV | 4.20 | | | | schematic | met |
+| buffer_phase_margin | pump.buffer_pm_deg | ≥ 60° | 86.5 | 83.3 | 82.6 | 91.5 | schematic | met |
+| buffer_range | pump.buffer_range_error_mv | ≤ 10 mV | 1.3 | 2.6 | 5.2 | 2.6 | schematic | met |
+| buffer_offset_mismatch | pump.buffer_offset_mv, mean ± 3σ of 20 samples at tt | ≤ 5 mV | 4.22 | | | | schematic | met |
 | logic_bench | logic.failures | 0 | 0 | | | | logic in Icarus, around the model | met |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 | | | | logic in Icarus | met |
 | flow_setup_slack | flow.setup_slack_ns, slow and fast views, 5 % derate | ≥ 0 ns | 4.298 | | | | routed block | met |
@@ -145,32 +145,33 @@ ref and fb skew, up and dn widths).
 ## Run times
 
 Every testbench runs on one thread, and `signoff run -j 8` runs eight at a time. The clean-clone
-`.ci/run` of e5702d5 took 95 min on 8 cores and 11.2 CPU-hours (user time of `.ci/run`), with
-one other simulation sharing the machine for its first 15 min. That is over the 90 min and
-9 CPU-hours that CI may take (ci_time, pending). The times below are each run's wall time in
+`.ci/run` of 0616215 took 75.7 min on 8 cores and 8.27 CPU-hours (user and system time of
+`.ci/run`, with nothing else running), within the 90 min and 9 CPU-hours that CI may take but
+well over the aim of 30 min (ci_time, pending). The times below are each run's wall time in
 that run, which is its CPU time within a few per cent. The trim search before each command
-testbench takes about 75 s.
+testbench took 31 to 60 s.
 
 | Testbench | Form | Cycles of the whole circuit | Time a run | Runs | CPU in all |
 |---|---|---|---|---|---|
-| pulses | command, trim search, whole circuit, then the model fit | 302 | 43 to 51 min | 4 | 3.1 h |
-| wake | deck | 225 | 27 to 31 min | 4 | 1.9 h |
-| sleep | deck at 85 °C, with the logic's netlist on transistors | 76 | 16 to 18 min | 4 | 1.1 h |
-| pump | command, trim search, then detector, pump and buffer | none | 2.3 to 3.2 min | 4 corners and 20 samples | 1.1 h |
-| pulses_typ | deck, tt only | 435 | 61 min | 1 | 1.0 h |
-| taps | command, line and bias, then the model's SNDR | none | 2.3 to 3.0 min | 20 samples at tt | 0.9 h |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 26 to 28 min | 2 | 0.9 h |
-| reset | command, trim search then whole circuit | 40 | 5 to 7 min | 4 | 0.4 h |
-| model | command, trim search, then line, bias, mux and combiner for the fit | none | 4.3 to 4.6 min | 4 | 0.3 h |
-| planted faults | pump at 4 corners, model at 4 corners, logic | | 7.5 min wall | | about 0.5 h |
-| flow | command, the stock OpenROAD flow and its reports | | 2.2 min | 1 | |
-| logic | command, two Icarus testbenches | | 0.2 min | 1 | |
-| unit tests | pytest, one of them runs the flow | | 3 min | 1 | |
+| pulses | command, trim search, whole circuit, then the model fit | 302 | 39 to 43 min | 4 | 2.7 h |
+| wake | deck | 225 | 29 to 33 min | 4 | 2.1 h |
+| pulses_typ | deck, tt only | 435 | 56 min | 1 | 0.9 h |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 19 to 20 min | 2 | 0.6 h |
+| pump | command, trim search, then detector, pump and buffer | none | 1.1 to 1.7 min | 4 corners and 20 samples | 0.6 h |
+| taps | command, trim search in the same session, then the tap outputs and the model's SNDR | none | 1.1 to 1.4 min | 20 samples at tt | 0.4 h |
+| reset | command, trim search then whole circuit | 40 | 3.2 to 4.1 min | 4 | 0.2 h |
+| sleep | command at 85 °C, trim search, whole circuit, then the logic's netlist held on transistors | 47 | 3.1 to 3.4 min | 4 | 0.2 h |
+| model | command, trim search, then line, bias, mux and combiner for the fit | none | 2.2 to 2.5 min | 4 | 0.2 h |
+| planted faults | pump at 4 corners, model at 4 corners, logic | | 5.1 min wall | | 0.25 h |
+| flow | command, the stock OpenROAD flow and its reports | | 2.0 min | 1 | |
+| logic | command, two Icarus testbenches | | 0.1 min | 1 | |
+| unit tests | pytest | | 37 s | 1 | |
 
 The run started the testbenches in the order of the rows that use them, so the four wake runs,
 pulses_typ and three pulses runs took the eight threads first and the fourth pulses run waited
-for a wake run. The schematic-only blocks at four corners and the 40 mismatch samples filled the
-threads that those runs left.
+for a wake run. That pulses run ended the testbenches 68 min after `signoff run` began on
+signoff/tapline.toml, and the planted faults followed. The schematic-only blocks at four
+corners and the 40 mismatch samples filled the threads that the long runs left.
 
 Nearly all of that time is device evaluation. The reset deck at tt, run with `rusage all` on
 the same sources while other runs shared the machine, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
@@ -203,7 +204,7 @@ Four more targets run outside CI and their results are recorded in doc/:
 
 - `make datasheet-plots` draws the datasheet's curves (doc/wake_corners.png, width_error.png,
   tap_linearity.png and spectrum_worst.png) from the run folder of a finished `make test`, or
-  from `SIGNOFF_RUN=FOLDER`. The committed plots come from the clean-clone run of e5702d5.
+  from `SIGNOFF_RUN=FOLDER`. The committed plots come from the clean-clone run of 0616215.
 - `make jitter` runs the jitter deck at tt, the `.noise` estimate of the line's edge jitter.
 
 - `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient

@@ -12,7 +12,7 @@ Every figure below names its source: **extracted** (delay_line and replica_bias 
 and extracted with capacitance, the detector, pump, mux and combiner as schematic with estimated
 wire loads), **schematic**, **model** (the real-number model with parameters fitted from
 transistor runs at the same corner), or **estimate**. Unless a figure says otherwise it comes
-from the clean-clone `.ci/run` of e5702d5 (`signoff run -j 8`), at the corners of the table below.
+from the clean-clone `.ci/run` of 0616215 (`signoff run -j 8`), at the corners of the table below.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ pfd_en at the eighth and the first frame starts at the eleventh. The line is loc
 
 ![Line delay during wake at each corner](wake_corners.png)
 
-The plot is drawn by `make datasheet-plots` from the wake decks of e5702d5 (extracted).
+The plot is drawn by `make datasheet-plots` from the wake decks of 0616215 (extracted).
 
 ## Characteristics
 
@@ -67,24 +67,24 @@ The plot is drawn by `make datasheet-plots` from the wake decks of e5702d5 (extr
 | startup_below_period | first line delay ≤ 0.8 T | 0.388 | 0.552 | 0.607 | 0.284 | extracted |
 | loop_stability | overshoot ≤ 0.25 LSB | 0.072 | 0.103 | 0.082 | 0.130 | extracted |
 | exact_typ | width error ≤ 0.5 LSB after wake | 0.059 | | | | extracted |
-| exact_corners | width error ≤ 0.5 LSB from the locked vctrl | 0.063 | 0.024 | 0.015 | 0.058 | extracted |
-| even_taps | tap DNL ≤ 0.3 LSB, 20 mismatch samples | 0.173 (worst sample) | | | | extracted |
-| voice_sndr | A-weighted SNDR ≥ 66 dB, 0.5 FS 1 kHz, worst sample | 74.72 | | | | model with extracted tap errors |
-| voice_stretch | as voice_sndr, ≥ 72 dB (stretch) | 74.72 | | | | model with extracted tap errors |
+| exact_corners | width error ≤ 0.5 LSB from the locked vctrl | 0.030 | 0.103 | 0.050 | 0.070 | extracted |
+| even_taps | tap DNL ≤ 0.3 LSB, 20 mismatch samples | 0.157 (worst sample) | | | | extracted |
+| voice_sndr | A-weighted SNDR ≥ 66 dB, 0.5 FS 1 kHz, worst sample | 74.75 | | | | model with extracted tap errors |
+| voice_stretch | as voice_sndr, ≥ 72 dB (stretch) | 74.75 | | | | model with extracted tap errors |
 | battery_locked | ≤ 0.25 mA locked | 0.146 | | | | extracted, with the logic's estimate |
-| battery_sleep | ≤ 1 µA in power-down at 85 °C | 0.208 | 0.178 | 0.178 | 0.288 | extracted, with the logic's netlist on transistors |
-| model_agree | model against transistors ≤ 0.2 LSB | 0.064 | 0.050 | 0.115 | 0.041 | model against extracted |
-| mux_spread | fitted mux path spread ≤ 0.1 LSB | 0.013 | 0.011 | 0.013 | 0.031 | model fit, extracted |
+| battery_sleep | ≤ 1 µA in power-down at 85 °C | 0.207 | 0.176 | 0.176 | 0.287 | extracted, with the logic's netlist on transistors |
+| model_agree | model against transistors ≤ 0.2 LSB | 0.083 | 0.079 | 0.122 | 0.062 | model against extracted |
+| mux_spread | fitted mux path spread ≤ 0.1 LSB | 0.013 | 0.009 | 0.013 | 0.031 | model fit, extracted |
 | relock_cycles | ≤ 200 cycles after a 2 µs clock gap | | 40 | | 41 | extracted |
-| relock_error | ≤ 0.25 LSB, cycles 100 to 120 after the gap | | 0.087 | | 0.020 | extracted |
-| reset_restarts_short | first line delay after rstb ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.302 | extracted |
-| pump_offset | static offset ≤ 61 ps | 14.3 | 36.1 | 35.7 | 22.1 | extracted line and bias, schematic pump |
+| relock_error | ≤ 0.25 LSB, cycles 100 to 120 after the gap | | 0.089 | | 0.053 | extracted |
+| reset_restarts_short | first line delay after rstb ≤ 0.8 T | 0.392 | 0.557 | 0.612 | 0.303 | extracted |
+| pump_offset | static offset ≤ 61 ps | 14.2 | 37.4 | 35.6 | 22.1 | extracted line and bias, schematic pump |
 | pump_offset_mismatch | ≤ 61 ps, 20 mismatch samples | 46.3 (worst sample) | | | | extracted line and bias, schematic pump |
 | pump_match | ≤ 5 % | 1.3 | 0.6 | 0.9 | 2.0 | extracted line and bias, schematic pump |
 | pump_reset_width | 150 to 600 ps | 349 | 511 | 524 | 249 | schematic |
-| buffer_phase_margin | ≥ 60° | 86.5 | 83.3 | 82.5 | 91.5 | schematic |
-| buffer_range | ≤ 10 mV | 1.3 | 2.7 | 5.6 | 2.6 | schematic |
-| buffer_offset_mismatch | 3σ ≤ 5 mV, 20 mismatch samples | 4.20 | | | | schematic |
+| buffer_phase_margin | ≥ 60° | 86.5 | 83.3 | 82.6 | 91.5 | schematic |
+| buffer_range | ≤ 10 mV | 1.3 | 2.6 | 5.2 | 2.6 | schematic |
+| buffer_offset_mismatch | 3σ ≤ 5 mV, 20 mismatch samples | 4.22 | | | | schematic |
 | logic_bench | 0 failures of the self-checking testbench | 0 | | | | logic, in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | | | | logic, in Icarus |
 | flow_setup_slack | ≥ 0 ns, slow and fast views, 5 % derate | 4.298 (slow; fast 7.900) | | | | routed block |
@@ -98,24 +98,24 @@ since the kit has no view at -20 °C and the cold view is the slower one at 1.60
 ![Width error of every code in the model](width_error.png)
 
 The width error repeats with the fine code k, because each tap and mux path has its own fitted
-delay. Drawn by `make datasheet-plots` from the parameters that pulses fitted at tt in e5702d5.
+delay. Drawn by `make datasheet-plots` from the parameters that pulses fitted at tt in 0616215.
 
 ![Tap DNL and INL of the worst mismatch sample](tap_linearity.png)
 
-The worst of the 20 mismatch samples of the taps testbench at tt (sample 11, 0.173 LSB), from the tap outputs that the mux sees (extracted line and bias at that sample's trimmed vctrl). Drawn by `make datasheet-plots` from e5702d5.
+The worst of the 20 mismatch samples of the taps testbench at tt (sample 11, 0.157 LSB), from the tap outputs that the mux sees (extracted line and bias at that sample's trimmed vctrl). Drawn by `make datasheet-plots` from 0616215.
 
 ![Filtered spectrum of the worst mismatch sample](spectrum_worst.png)
 
-The model with the tap errors of the sample with the lowest SNDR (sample 5, 74.72 dB A-weighted), coding the 0.5 full-scale 1 kHz sine with the naturally sampled 12-bit reference modulator, after the exact 20 kHz fifth-order Butterworth filter. Each line is one harmonic of the 1 kHz tone, relative to the tone. Drawn by `make datasheet-plots` from e5702d5.
+The model with the tap errors of the sample with the lowest SNDR (sample 5, 74.75 dB A-weighted), coding the 0.5 full-scale 1 kHz sine with the naturally sampled 12-bit reference modulator, after the exact 20 kHz fifth-order Butterworth filter. Each line is one harmonic of the 1 kHz tone, relative to the tone. Drawn by `make datasheet-plots` from 0616215.
 
 ## Supply current
 
 | Condition | IP on transistors | Control logic | Total | Limit |
 |---|---|---|---|---|
 | locked, tt (pulses_typ, over the ref and high frames) | 0.118 mA | 0.028 mA (estimate) | 0.146 mA | 0.25 mA |
-| power-down, 85 °C, tt | 0.205 µA | 0.003 µA | 0.208 µA | 1 µA |
-| power-down, 85 °C, ss_hot and ss_cold | 0.177 µA | 0.002 µA | 0.178 µA | 1 µA |
-| power-down, 85 °C, ff_cold | 0.267 µA | 0.021 µA | 0.288 µA | 1 µA |
+| power-down, 85 °C, tt | 0.204 µA | 0.003 µA | 0.207 µA | 1 µA |
+| power-down, 85 °C, ss_hot and ss_cold | 0.174 µA | 0.002 µA | 0.176 µA | 1 µA |
+| power-down, 85 °C, ff_cold | 0.266 µA | 0.021 µA | 0.287 µA | 1 µA |
 
 The control logic runs in ngspice through d_cosim, so the whole-circuit decks carry no current
 for it. Two figures stand in:
