@@ -1,6 +1,6 @@
-import pytest
-
 from pathlib import Path
+
+import pytest
 
 from pwm import trim
 from pwm.spice import SimulationError, printed, run
