@@ -4,6 +4,8 @@ FLOW_HOME ?= /opt/orfs/flow
 VVP := $(BUILD)/rtl/tapline_ctrl.vvp
 MODEL := $(BUILD)/rtl/tapline_model.vvp
 NETLIST := $(BUILD)/synth/tapline_ctrl.v
+ROUTED := $(BUILD)/routed/tapline_ctrl.v
+ROUTED_SPEF := $(BUILD)/routed/tapline_ctrl.spef
 CONFIG := signoff/tapline.toml
 JOBS ?= $(shell nproc)
 SIM := $(BUILD)/signoff
@@ -12,7 +14,7 @@ SIM := $(BUILD)/signoff
 
 all: rtl layout demo
 
-rtl: $(VVP) $(MODEL) $(NETLIST) $(BUILD)/synth/tapline_ctrl.spice
+rtl: $(VVP) $(MODEL) $(NETLIST) $(ROUTED) $(ROUTED_SPEF) $(BUILD)/synth/tapline_ctrl.spice
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/layout/delay_line.gds $(BUILD)/layout/replica_bias.gds
@@ -32,13 +34,26 @@ $(MODEL): rtl/tapline_model_frames.sv rtl/tapline_model.sv rtl/tapline_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s tapline_model_frames -o $@ $^
 
-# The stock flow's own synthesis onto sky130_fd_sc_hd, which the flow testbench repeats
-$(NETLIST): rtl/tapline_ctrl.sv flow/config.mk flow/constraint.sdc
-	rm -rf $(BUILD)/synth/flow
-	mkdir -p $(BUILD)/synth/flow
-	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	  WORK_HOME=$(CURDIR)/$(BUILD)/synth/flow synth > $(BUILD)/synth/synth.log 2>&1
-	cp $(BUILD)/synth/flow/results/sky130hd/tapline_ctrl/base/1_2_yosys.v $@
+# The stock flow on sky130_fd_sc_hd, run once through routing and its final reports. Its
+# synthesised netlist goes to the sleep testbench and its routed netlist and parasitics to the
+# logic's power estimate. The flow runs on one core, and the job server of this make must not
+# reach it.
+FLOW_WORK := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/tapline_ctrl/base
+$(NETLIST) $(ROUTED) $(ROUTED_SPEF) &: rtl/tapline_ctrl.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(FLOW_WORK)
+	rm -f $(NETLIST) $(ROUTED) $(ROUTED_SPEF)
+	mkdir -p $(FLOW_WORK) $(dir $(NETLIST)) $(dir $(ROUTED))
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp NUM_CORES=1 \
+	  make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -n 30 $(FLOW_WORK)/flow.log; echo "the stock flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+	for file in 1_2_yosys.v 6_final.v 6_final.spef; do \
+	  test -s $(FLOW_RESULTS)/$$file || { echo "the stock flow left no $(FLOW_RESULTS)/$$file"; exit 1; }; \
+	done
+	cp $(FLOW_RESULTS)/1_2_yosys.v $(NETLIST)
+	cp $(FLOW_RESULTS)/6_final.v $(ROUTED)
+	cp $(FLOW_RESULTS)/6_final.spef $(ROUTED_SPEF)
 
 # The synthesised logic on transistors, for the sleep testbench
 $(BUILD)/synth/tapline_ctrl.spice: $(NETLIST) pwm/netlist.py
