@@ -14,12 +14,14 @@ LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 SUPPLY = 1.8                     # V, the Liberty's own
 KIT_MODELS = [KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v"]
 BENCH = ROOT / "benches" / "logic_power"
-NETLIST = ROOT / "build" / "synth" / "tapline_ctrl.v"
+NETLIST = ROOT / "build" / "routed" / "tapline_ctrl.v"
+PARASITICS = ROOT / "build" / "routed" / "tapline_ctrl.spef"
 DELTA_NS = 0.8                   # line insertion delay at lock
 CYCLES = 256
 TIMEOUT = 300                    # s, for each tool
-NOTE = ("note: logic_ma is an estimate, from OpenSTA report_power at tt (1.8 V, 25 C) with the "
-        "activity of a gate-level Icarus run of the synthesised netlist over {cycles} cycles")
+NOTE = ("note: logic_ma is an estimate, from OpenSTA report_power at tt (1.8 V, 25 C) on the routed "
+        "netlist with its parasitics and propagated clocks, with the activity of a gate-level Icarus "
+        "run of the routed netlist over {cycles} cycles")
 GROUP = re.compile(r"^(Sequential|Combinational|Clock|Macro|Pad|Total)((?:\s+\S+){4})\s+\S+%\s*$")
 
 
@@ -31,6 +33,9 @@ class PowerError(RuntimeError):
 
 def parse_report(text):
     """Total power terms in W and the annotation counts of an OpenSTA activity and power report."""
+    gaps = re.search(r"^Parasitics missing on (\d+) loaded drivers of \d+ unannotated\.\s*$", text, re.M)
+    if not gaps:
+        raise PowerError("no parasitic annotation in the report")
     annotated = re.search(r"^Annotated (\d+) pin activities\.", text, re.M)
     unannotated = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
     if not annotated or not unannotated:
@@ -56,7 +61,8 @@ def parse_report(text):
     if any(abs(part - whole) > 1e-3 * whole + 1e-12 for part, whole in zip(parts, groups["Total"])):
         raise PowerError("the groups do not add up to the Total line")
     return {"internal_w": internal, "switching_w": switching, "leakage_w": leakage, "total_w": total,
-            "annotated": int(annotated.group(1)), "unannotated": int(unannotated.group(1))}
+            "annotated": int(annotated.group(1)), "unannotated": int(unannotated.group(1)),
+            "parasitic_gaps": int(gaps.group(1))}
 
 
 # TOOLS
@@ -88,21 +94,25 @@ def activity(netlist, folder, period_ns):
     return vcd
 
 
-def estimate(netlist=NETLIST, folder=Path("logic_power"), period=figures.PERIOD):
-    """Estimated active supply current of the logic, in mA, with the terms of the power report."""
-    netlist, folder = Path(netlist).resolve(), Path(folder).resolve()
+def estimate(netlist=NETLIST, folder=Path("logic_power"), period=figures.PERIOD, parasitics=PARASITICS):
+    """Estimated active supply current of the routed logic, in mA, with the terms of the power report."""
+    netlist, folder, parasitics = Path(netlist).resolve(), Path(folder).resolve(), Path(parasitics).resolve()
     if not netlist.is_file():
-        raise PowerError(f"no netlist {netlist}")
+        raise PowerError(f"no netlist {netlist}: make it with make rtl")
+    if not parasitics.is_file():
+        raise PowerError(f"no parasitics {parasitics}: make them with make rtl")
     if not 0.5 * figures.PERIOD <= period <= 2 * figures.PERIOD:
         raise PowerError(f"a clock period of {period:g} s is not this design's")
     folder.mkdir(parents=True, exist_ok=True)
     period_ns = period * 1e9
     vcd = activity(netlist, folder, period_ns)
-    environment = {"LOGIC_LIBERTY": str(LIBERTY), "LOGIC_NETLIST": str(netlist), "LOGIC_VCD": str(vcd),
-                   "LOGIC_PERIOD_NS": repr(period_ns), "LOGIC_DELTA_NS": repr(DELTA_NS)}
+    environment = {"LOGIC_LIBERTY": str(LIBERTY), "LOGIC_NETLIST": str(netlist), "LOGIC_SPEF": str(parasitics),
+                   "LOGIC_VCD": str(vcd), "LOGIC_PERIOD_NS": repr(period_ns), "LOGIC_DELTA_NS": repr(DELTA_NS)}
     report = run(["sta", "-no_splash", "-exit", BENCH / "power.tcl"], folder, "sta.log",
                  os.environ | environment)
     terms = parse_report(report)
+    if terms["parasitic_gaps"] != 0:
+        raise PowerError(f"{terms['parasitic_gaps']} loaded drivers have no parasitics, see {folder / 'sta.log'}")
     if terms["annotated"] == 0 or terms["unannotated"] != 0:
         raise PowerError(f"the VCD annotates {terms['annotated']} pins and leaves {terms['unannotated']}, "
                          f"see {folder / 'sta.log'}")
@@ -114,13 +124,14 @@ def estimate(netlist=NETLIST, folder=Path("logic_power"), period=figures.PERIOD)
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m pwm.logic_power",
-                                     description="Estimated active current of the synthesised logic at tt")
+                                     description="Estimated active current of the routed logic at tt")
     parser.add_argument("netlist", nargs="?", default=NETLIST)
+    parser.add_argument("parasitics", nargs="?", default=PARASITICS)
     parser.add_argument("--folder", default=ROOT / "build" / "logic_power")
     parser.add_argument("--period-ns", type=float, default=figures.PERIOD * 1e9)
     args = parser.parse_args(argv[1:])
     try:
-        result = estimate(args.netlist, args.folder, args.period_ns * 1e-9)
+        result = estimate(args.netlist, args.folder, args.period_ns * 1e-9, args.parasitics)
     except PowerError as error:
         print(f"logic_power: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-// Gate-level run of the synthesised logic through the frames of pulses_typ, dumping its nets for the power estimate.
+// Gate-level run of the routed logic through the frames of pulses_typ, dumping its nets for the power estimate.
 `timescale 1ns/1fs
 
 module tapline_ctrl_tb;
