@@ -60,20 +60,23 @@ $(BUILD)/synth/tapline_ctrl.spice: $(NETLIST) pwm/netlist.py
 	python3 -m pwm.netlist $< $@
 
 # Tap DNL and the model's SNDR of the 1 kHz sine at tt, and the spectrum plot
+DEMO_SPECTRUM := $(SIM)/tapline.sim.taps/spec/taps/tt/spectrum.txt
 demo: rtl layout
 	signoff sim $(CONFIG) taps --corner tt --samples 0
-	python3 -m pwm.plot spectrum $(SIM)/tapline.sim.taps/spec/taps/tt/spectrum.txt doc/spectrum.png
+	python3 -m pwm.plot spectrum $(DEMO_SPECTRUM) $(BUILD)/spectrum.png
 
-# Typical wake and pulses on the whole circuit (about an hour), the three widths and the wake plot
+# Wake, lock and the three frames on the whole circuit at tt, with the wake plot
 typical: rtl layout
 	signoff sim $(CONFIG) wake --corner tt
-	signoff sim $(CONFIG) pulses_typ --corner tt
-	python3 -m pwm.plot $(SIM)/tapline.sim.wake/spec/wake/tt/wake.txt doc/wake_lock.png
+	python3 -m pwm.plot $(SIM)/tapline.sim.wake/spec/wake/tt/wake.txt $(BUILD)/wake_lock.png
 
-# The datasheet's curves from a finished `make test` (or SIGNOFF_RUN=another run folder)
+# The datasheet's curves in doc/, from a finished `make test` (or SIGNOFF_RUN=another run
+# folder) and the demo's spectrum
 SIGNOFF_RUN ?= $(SIM)/tapline
-datasheet-plots: rtl
+datasheet-plots: demo
 	python3 -m pwm.plot datasheet $(SIGNOFF_RUN) doc
+	python3 -m pwm.plot $(SIGNOFF_RUN)/spec/wake/tt/wake.txt doc/wake_lock.png
+	python3 -m pwm.plot spectrum $(DEMO_SPECTRUM) doc/spectrum.png
 
 unit:
 	python3 -m pytest -q tests

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from pwm import figures, model, spice  # noqa: E402
-from pwm.waves import WaveError, crossings, read_wrdata  # noqa: E402
+from pwm.waves import WaveError, column, crossings, read_wrdata  # noqa: E402
 
 
 def spectrum(data, png, title):
@@ -36,7 +36,10 @@ def spectrum(data, png, title):
 
 def wake_trace(data):
     """vctrl against cycles after release, and the line error in LSB of each cycle, of a wake record."""
-    time, pd, node0, node32, vctrl, _ = read_wrdata(data).values()
+    waves = read_wrdata(data)
+    time = next(iter(waves.values()))
+    pd, node0, node32, vctrl = (column(waves, name) for name in
+                                ("v(pd)", "v(xdut.xline.n0)", "v(xdut.xline.n32)", "v(xdut.vctrl)"))
     vdd = float(max(pd))
     release = float(crossings(time, pd, vdd / 2, rising=False)[0])
     start, delay = figures.line_delays(crossings(time, node0, vdd / 2), crossings(time, node32, vdd / 2))
@@ -53,7 +56,7 @@ def error_axes(axes):
 
 
 def wake_corners(png, runs):
-    """Line error against cycles after release, one trace a corner, from the wake deck's records."""
+    """Line error against cycles after release, one trace a corner, from the wake testbench's records."""
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for label, data in runs:
         _, cycles, line_error = wake_trace(data)
@@ -74,7 +77,7 @@ def widths(params, png, folder):
     axes.plot(codes, errors, ".", markersize=1)
     axes.set_xlabel("code")
     axes.set_ylabel("W - W(2064) - (c - 2064) LSB (LSB)")
-    axes.set_title("Model at tt with parameters fitted in the pulses testbench", fontsize=10)
+    axes.set_title("Model at tt with parameters fitted in the wake testbench", fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png, dpi=80)
@@ -121,9 +124,9 @@ def datasheet(run, output):
     run, output = Path(run) / "spec", Path(output)
     wake_corners(output / "wake_corners.png",
                  [(corner, run / "wake" / corner / "wake.txt") for corner in CORNERS])
-    worst = widths(run / "pulses" / "tt" / "params.txt", output / "width_error.png",
+    worst = widths(run / "wake" / "tt" / "params.txt", output / "width_error.png",
                    tempfile.mkdtemp(prefix="widths_"))
-    print(f"model_width_error_lsb = {worst:.4f} (codes 32 to 4063, pulses parameters at tt)")
+    print(f"model_width_error_lsb = {worst:.4f} (codes 32 to 4063, wake parameters at tt)")
 
     dnl_sample, dnl = worst_sample(run / "taps", "dnl_lsb", max)
     linearity(dnl_sample / "linearity.txt", output / "tap_linearity.png",

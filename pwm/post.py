@@ -4,11 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from pwm import figures, logic_power
-from pwm.waves import WaveError, crossings, mean_between, read_wrdata
+from pwm import figures
+from pwm.waves import WaveError, crossings, read_wrdata
 
 PERIOD = figures.PERIOD
-FRAME_CYCLES = 128
 
 
 def load(name, columns):
@@ -33,16 +32,6 @@ def release_time(time, pd, vdd):
     if len(falls) != 1:
         raise WaveError(f"power-down falls {len(falls)} times, expected once")
     return float(falls[0])
-
-
-def wake():
-    time, waves = load("wake", ["pd", "node0", "node32", "vctrl", "supply"])
-    vdd = supply_voltage(waves)
-    release = release_time(time, waves["pd"], vdd)
-    result = figures.wake_figures(crossings(time, waves["node0"], vdd / 2),
-                                  crossings(time, waves["node32"], vdd / 2), release)
-    result["vctrl_final"] = float(waves["vctrl"][-1])
-    return result
 
 
 def loop():
@@ -72,50 +61,7 @@ def loop():
     return result
 
 
-def frame_period(starts):
-    """Clock period from the starts of successive frames, 128 cycles apart."""
-    spacing = np.diff(np.asarray(starts, dtype=float)) / FRAME_CYCLES
-    if len(spacing) == 0:
-        raise WaveError("one frame start gives no period")
-    if np.ptp(spacing) > 1e-3 * np.mean(spacing) or abs(np.mean(spacing) / PERIOD - 1) > 0.01:
-        cycles = ", ".join(f"{value * 1e9:.4f}" for value in spacing)
-        raise WaveError(f"frames start {cycles} ns a cycle apart, not {PERIOD * 1e9:g} ns")
-    return float(np.mean(spacing))
-
-
-def pulses_typ():
-    """Widths of the three frames, and the supply current of the transistors and the estimated logic."""
-    time, waves = load("pulses_typ", ["pd", "pwm", "vctrl", "supply"])
-    vdd = supply_voltage(waves)
-    pulses = figures.pulse_widths(crossings(time, waves["pwm"], vdd / 2),
-                                  crossings(time, waves["pwm"], vdd / 2, rising=False))
-    if len(pulses) != 4:
-        raise WaveError(f"{len(pulses)} whole pulses, expected the locking frame, ref, high and low")
-    measured = pulses[1:]
-    widths = [width for _, width in measured]
-    codes = [figures.CODE_REF, figures.CODE_HIGH, figures.CODE_LOW]
-    frames_start = measured[0][0]
-    transistors = -mean_between(time, waves["supply"], frames_start, frames_start + 256 * PERIOD) * 1e3
-
-    # logic, which runs in d_cosim and draws nothing in the deck
-    period = frame_period([start for start, _ in measured])
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "logic_power"
-    logic = logic_power.estimate(logic_power.NETLIST, folder, period)["logic_ma"]
-    print(logic_power.NOTE.format(cycles=logic_power.CYCLES))
-
-    result = {
-        "width_error_lsb": figures.width_error_lsb(widths, codes),
-        "transistor_ma": transistors,
-        "logic_ma": logic,
-        "supply_ma": transistors + logic,
-        "vctrl_ref_frame": float(np.interp(frames_start, time, waves["vctrl"])),
-    }
-    for label, (_, width) in zip(["ref", "high", "low"], measured):
-        result[f"width_{label}_lsb"] = width / figures.LSB
-    return result
-
-
-BENCHES = {"wake": wake, "loop": loop, "pulses_typ": pulses_typ}
+BENCHES = {"loop": loop}
 
 
 def main(argv):
@@ -124,7 +70,7 @@ def main(argv):
         return 2
     try:
         result = BENCHES[argv[1]]()
-    except (OSError, WaveError, logic_power.PowerError) as error:
+    except (OSError, WaveError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     figures.print_figures(result)

@@ -1,12 +1,10 @@
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from pwm import logic_power, post
+from pwm import logic_power
 from pwm.figures import PERIOD
 from pwm.logic_power import PowerError, estimate, parse_report
-from pwm.waves import WaveError
 
 REPORT = (Path(__file__).parent / "cases" / "routed_power_report.txt").read_text()
 
@@ -130,53 +128,3 @@ def test_broken_netlist_fails(tmp_path):
 def test_unknown_period_fails(tmp_path):
     with pytest.raises(PowerError):
         estimate(folder=tmp_path, period=10 * PERIOD)
-
-
-# FRAME RATE OF A RUN
-
-def test_frame_period():
-    starts = 100e-9 + np.array([0, 128, 256]) * 39.1e-9
-    assert post.frame_period(starts) == pytest.approx(39.1e-9, rel=1e-9)
-    with pytest.raises(WaveError):
-        post.frame_period(100e-9 + np.array([0, 128, 257]) * PERIOD)
-    with pytest.raises(WaveError):
-        post.frame_period([100e-9])
-
-
-# LOCKED SUPPLY CURRENT
-
-def write_pulses(folder, period):
-    lsb = period / 32
-    starts = 16 * period + 0.8e-9 + np.arange(4) * 128 * period
-    widths = np.array([2064, 2064, 3039, 1056]) * lsb + 3e-9
-    edges = np.sort(np.concatenate([starts, starts + widths]))
-    time = np.unique(np.concatenate([[0, 5.75 * period - 1e-11, 5.75 * period + 1e-11],
-                                     edges - 1e-11, edges + 1e-11, [16992e-9]]))
-    pd = np.where(time < 5.75 * period, 1.8, 0.0)
-    high = np.zeros_like(time, dtype=bool)
-    for start, width in zip(starts, widths):
-        high |= (time > start) & (time < start + width)
-    columns = [time, pd, np.where(high, 1.8, 0.0), np.full_like(time, 0.734), np.full_like(time, -0.118e-3)]
-    np.savetxt(folder / "pulses_typ.txt", np.column_stack(columns), comments="",
-               header="time v(pd) v(pwm) v(xdut.vctrl) i(vdd)")
-
-
-def test_pulses_typ_adds_the_logic(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    write_pulses(tmp_path, PERIOD)
-    result = post.pulses_typ()
-    assert result["transistor_ma"] == pytest.approx(0.118, rel=1e-6)
-    assert 0.030 < result["logic_ma"] < 0.060
-    assert result["supply_ma"] == pytest.approx(result["transistor_ma"] + result["logic_ma"], rel=1e-9)
-    assert result["width_error_lsb"] == pytest.approx(0, abs=1e-6)
-    assert (tmp_path / "logic_power" / "sta.log").is_file()
-
-
-def test_pulses_typ_without_netlist_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(logic_power, "NETLIST", tmp_path / "none.v")
-    write_pulses(tmp_path, PERIOD)
-    with pytest.raises(PowerError):
-        post.pulses_typ()

@@ -1,4 +1,4 @@
-// Gate-level run of the routed logic through the frames of pulses_typ, dumping its nets for the power estimate.
+// Gate-level run of the routed logic through the ref and high frames of the wake testbench, dumping its nets for the power estimate.
 `timescale 1ns/1fs
 
 module tapline_ctrl_tb;
@@ -50,7 +50,7 @@ module tapline_ctrl_tb;
   end
 
   // STIMULUS
-  // The times of the pulses_typ deck: reset pulse, release, code changes.
+  // The times of the wake testbench: reset pulse, release, code changes.
   initial begin
     #2 rstb = 1'b0;
     #10 rstb = 1'b1;

@@ -1,0 +1,6 @@
+tapline loop alone, candidate transient: step set by the truncation error (1 ns cap), trtol 7, bypass
+.include benches/common/loop_circuit.spice
+.options trtol=7 bypass=1
+.csparam loop_step=1n
+.include benches/common/loop_record.spice
+.end
