@@ -9,7 +9,10 @@ from pwm.waves import WaveError, crossings, read_wrdata
 
 RESET_START = 20.25
 RESET_CYCLES = 5
-STOP_CYCLES = 40
+# The logic's wake sequence lets the first edge into the line about five cycles after rstb rises,
+# and that edge leaves it within 0.62 periods at every corner, so the run ends a little over
+# two cycles after it.
+STOP_CYCLES = 33
 
 
 def stimulus(vctrl):
@@ -24,7 +27,7 @@ Vpd pd_source 0 0
 
 .control
 save v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)
-tran $&average_step {STOP_CYCLES * PERIOD} 0 $&average_step
+tran $&max_step {STOP_CYCLES * PERIOD} 0 $&max_step
 set wr_singlescale
 set wr_vecnames
 wrdata reset.txt v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)

@@ -1,0 +1,6 @@
+tapline loop alone, candidate transient: 200 ps step, trtol 7, bypass
+.include benches/common/loop_circuit.spice
+.options trtol=7 bypass=1
+.csparam loop_step=200p
+.include benches/common/loop_record.spice
+.end
