@@ -2,25 +2,25 @@ from pwm import figures
 from pwm.spice import kit_cells, printed, project_file, run
 
 TAPS = " ".join(f"tap{i}" for i in range(32))
-# The clock starts a quarter period in. The line and bias start from their operating point, so
-# nothing waits for the first edge.
-CLOCK_START = 0.25
-# The search times the third clock edge through the line. At ss_cold, the slowest corner, that
-# edge leaves the line 4.0 periods in at vctrl = 0.7 V and 4.62 at 0.5 V, the lowest that the
-# search tries. A run stops half a period after those, or a quarter period after the edge left
-# in an earlier run at a lower vctrl, since the delay falls as vctrl rises.
-FAST = 0.7
-FAST_CYCLES = 4.5
-SLOW_CYCLES = 5.1
-MARGIN_CYCLES = 0.25
-# Secant steps on the line's speed, period / delay - 1, which is near linear in vctrl where the
-# delay is not. The starts lie about the trimmed values at ff_cold and ss_cold. On the drawn line
-# at the four corners and two mismatch samples, the third and fourth runs gave delays within
-# 0.02 LSB of one period, about the scatter that device bypass leaves in one delay. The fourth
-# keeps the estimate close where the root lies well outside the starts.
-STARTS = (0.7, 0.85)
+# The line and bias start from their operating point, so the clock starts at once.
+CLOCK_START = 0.02
+# Each run times one clock edge through the line, counted from 1. From the operating point the
+# first edge comes out 0.1 to 0.4 LSB short of the third and the second 0.02 to 0.08 LSB short,
+# while later edges stay within about 0.02 LSB of the third. The two runs that place the search
+# time the second edge, and the runs that close in on one period the third.
+PLACING_EDGE = 2
+EDGE = 3
+PLACING_RUNS = 2
 RUNS = 4
+# The first run is at 0.75 V, amid the trims of the four corners and their mismatch samples
+# (0.69 to 0.88 V). The second steps from it on a speed slope of 2.7 a volt (2.2 at ss_hot to
+# 3.6 at ff_cold) but by at least twice SPACING, so every later secant finds a partner.
+START = 0.75
+SLOPE = 2.7
 LOWEST = 0.5
+# A run gives up when its edge has not left the line 2.75 periods after it entered. At ss_cold
+# the delay is 2.26 periods at 0.5 V, the lowest that the search tries.
+LONGEST = 2.75
 # A secant is taken to the earlier point nearest one period that lies this far from the newest.
 SPACING = 5e-3
 
@@ -73,14 +73,59 @@ def secant(newest, earlier, vdd, target):
     lines += [
         f"let {target} = vctrl_{newest} - speed_{newest} * (vctrl_{newest} - partner_vctrl)"
         f" / (speed_{newest} - partner_speed)",
-        f"if {target} lt {LOWEST}",
-        f"  let {target} = {LOWEST}",
-        "end",
-        f"if {target} gt {vdd}",
-        f"  let {target} = {vdd}",
-        "end",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines + clamped(target, vdd))
+
+
+def clamped(target, vdd):
+    return [f"if {target} lt {LOWEST}", f"  let {target} = {LOWEST}", "end",
+            f"if {target} gt {vdd}", f"  let {target} = {vdd}", "end"]
+
+
+def second_point(vdd):
+    """Control lines that step from the first point on the nominal speed slope."""
+    return "\n".join([
+        f"let vctrl_1 = vctrl_0 - speed_0 / {SLOPE}",
+        f"if vctrl_1 ge {START} and vctrl_1 lt {START + 2 * SPACING}",
+        f"  let vctrl_1 = {START + 2 * SPACING}",
+        "end",
+        f"if vctrl_1 lt {START} and vctrl_1 gt {START - 2 * SPACING}",
+        f"  let vctrl_1 = {START - 2 * SPACING}",
+        "end",
+    ] + clamped("vctrl_1", vdd))
+
+
+def timed_run(point, edge, vdd):
+    """Control lines that run the line at vctrl_<point> until the timed edge has left it.
+
+    The run pauses when the first edge leaves node 32. It then watches node 32 from a quarter
+    period before the timed edge would leave with the first edge's delay, and stops at the first
+    step at which node 32 is high. The edge before is low again by then, since node 32 stays
+    high for at most 0.57 periods. The next reset clears both breakpoints.
+
+    ngspice reports the first pause of each run as "Too many iterations without convergence",
+    the message that the gmin stepping of the operating point left behind, and goes on.
+    """
+    period = figures.PERIOD
+    half = vdd / 2
+    return "\n".join([
+        f"alterparam vctrl_trim = $&vctrl_{point}",
+        "reset",
+        f"stop when v(xline.n32) > {half}",
+        f"tran 100p {(CLOCK_START + edge - 1 + LONGEST) * period} 0 100p",
+        f"meas tran first_exit_{point} when v(xline.n32)={half} rise=1",
+        f"let watch_{point} = first_exit_{point} + {(edge - 1.25) * period}",
+        "delete all",
+        f"stop when time > $&watch_{point} when v(xline.n32) > {half}",
+        "resume",
+        f"meas tran node0_rise_{point} when v(xline.n0)={half} rise={edge}",
+        f"meas tran node32_rise_{point} when v(xline.n32)={half} rise={edge}",
+        f"let speed_{point} = {period} / (node32_rise_{point} - node0_rise_{point}) - 1",
+        f"let over_period = (node32_rise_{point} - node0_rise_{point} - {period}) / {figures.LSB}",
+        "let stop_ns = time[length(time) - 1] * 1e9",
+        f'echo "trim run {point + 1}: vctrl $&vctrl_{point} V to $&stop_ns ns, line delay $&over_period LSB over one period"',
+        "destroy all",
+    ])
 
 
 def search(vdd, runs=RUNS):
@@ -89,45 +134,21 @@ def search(vdd, runs=RUNS):
     Every run is in one ngspice session, so a mismatch sample keeps its draw. The points are
     made before the first run, so they outlive each run's plot.
     """
-    if runs < len(STARTS):
-        raise ValueError(f"the search needs at least {len(STARTS)} runs")
-    period = figures.PERIOD
+    if runs < PLACING_RUNS:
+        raise ValueError(f"the search needs at least {PLACING_RUNS} runs")
     lines = []
     for point in range(runs):
-        lines += [f"let vctrl_{point} = 0", f"let speed_{point} = 0", f"let exit_{point} = 0",
-                  f"let stop_{point} = 0"]
+        lines += [f"let vctrl_{point} = 0", f"let speed_{point} = 0"]
     lines += ["let partner_vctrl = 0", "let partner_speed = 0", "let partner_found = 0",
               "let over_period = 0", "let stop_ns = 0", "let vctrl_trim = 0"]
     for point in range(runs):
-        if point < len(STARTS):
-            lines.append(f"let vctrl_{point} = {STARTS[point]}")
+        if point == 0:
+            lines.append(f"let vctrl_0 = {START}")
+        elif point == 1:
+            lines.append(second_point(vdd))
         else:
             lines.append(secant(point - 1, list(range(point - 1)), vdd, f"vctrl_{point}"))
-        lines += [
-            f"let stop_{point} = {SLOW_CYCLES * period}",
-            f"if vctrl_{point} ge {FAST}",
-            f"  let stop_{point} = {FAST_CYCLES * period}",
-            "end",
-        ]
-        for earlier in range(point):
-            lines += [
-                f"if vctrl_{earlier} le vctrl_{point} and exit_{earlier} + {MARGIN_CYCLES * period} lt stop_{point}",
-                f"  let stop_{point} = exit_{earlier} + {MARGIN_CYCLES * period}",
-                "end",
-            ]
-        lines += [
-            f"alterparam vctrl_trim = $&vctrl_{point}",
-            "reset",
-            f"tran 100p $&stop_{point} 0 100p",
-            f"meas tran node0_rise when v(xline.n0)={vdd / 2} rise=3",
-            f"meas tran node32_rise when v(xline.n32)={vdd / 2} rise=3",
-            f"let speed_{point} = {period} / (node32_rise - node0_rise) - 1",
-            f"let exit_{point} = node32_rise",
-            f"let over_period = (node32_rise - node0_rise - {period}) / {figures.LSB}",
-            f"let stop_ns = stop_{point} * 1e9",
-            f'echo "trim run {point + 1}: vctrl $&vctrl_{point} V to $&stop_ns ns, line delay $&over_period LSB over one period"',
-            "destroy all",
-        ]
+        lines.append(timed_run(point, PLACING_EDGE if point < PLACING_RUNS else EDGE, vdd))
     lines += [
         secant(runs - 1, list(range(runs - 1)), vdd, "vctrl_trim"),
         "alterparam vctrl_trim = $&vctrl_trim",

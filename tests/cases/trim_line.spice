@@ -4,7 +4,7 @@
 .param vctrl_trim=0.9
 .param root=0.76
 .param tail=1
-Vclk clk 0 pulse(0 1.8 {0.25*period} 200p 200p {period/2-200p} {period})
+Vclk clk 0 pulse(0 1.8 {0.02*period} 200p 200p {period/2-200p} {period})
 Xline clk line
 .subckt line in
 Vin in n0 0
