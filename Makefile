@@ -90,9 +90,12 @@ signoff: rtl layout
 
 test: rtl unit signoff
 
-# Transient settings of the loop against a 25 ps, trtol 1 reference, at tt and ss_hot (outside CI)
+# Transient settings of the loop against a 25 ps, trtol 1 reference, at tt and ss_hot (outside CI).
+# loop holds the sign-off settings.
 CONVERGENCE := $(BUILD)/convergence
-CANDIDATES := loop loop_trtol1 loop_step50 loop_nobypass loop_step25_bypass
+CANDIDATES := loop loop_step200_nobypass loop_nobypass loop_step200 loop_reltol2_step100 \
+  loop_step200_nobypass_reltol2 loop_free loop_free_nobypass loop_reltol2 loop_reltol2_nobypass \
+  loop_trtol1 loop_step50 loop_step25_bypass
 convergence: rtl
 	signoff sim benches/convergence/convergence.toml $(CANDIDATES) loop_reference --corner tt,ss_hot -j $(JOBS) --out $(CONVERGENCE)
 	for corner in tt:1.8 ss_hot:1.62; do \

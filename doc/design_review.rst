@@ -319,3 +319,45 @@ SNDR computed from pulse edges.
        the loop's transient. A header switch follows only if that current exceeds 0.4 uA at
        ff and 85 C.
      - sleep at every corner (logic_ua beside supply_ua)
+
+Fourth review
+-------------
+
+The plan for a sign-off that lands on two cores, the supply feedforward mode and the rest of the
+core drawn was read by one reviewer with the specification and the plan, with no simulation.
+E3 and E4 concern the sign-off and are below. E1, E2 and E5 concern the feedforward mode, which
+is not built yet, and stand on the pending list until it is. E3's parts on the sense modulator
+belong to the mode as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - The analog allocations already filled 200 µA, so 45 µA of routed logic and 20 µA of
+       sense modulator make 265 µA against 0.25 mA, and a modulator flop clocked through
+       power-down draws about 0.67 µA.
+     - breaks battery_locked and battery_sleep
+     - The budget follows what the transistors draw (130 µA analog, 45 µA routed logic, 40 µA
+       for the mode). The build routes the logic with the stock flow, and the wake testbench
+       adds the routed block's current at tt (clock trees, hold buffers and wire parasitics,
+       with the switching of a gate-level run of the routed netlist over the ref and high
+       frames) in place of the synthesised netlist's. The modulator is to run on the logic's
+       gated clock.
+     - wake (logic_ma and supply_ma at tt). The modulator's share in sleep and its current
+       with ff_en high are not built yet.
+   * - E4
+     - At 3.5 s a whole-circuit cycle the whole-circuit runs cost 2.1 h and the rest 1.7 h, so
+       a CI run cannot land on two cores within 120 minutes.
+     - CI cannot land on two cores
+     - One whole-circuit run a corner (wake through the frames), the cost of a cycle
+       profiled and the transient settings changed only where the convergence testbench shows
+       them as accurate, a cheaper trim search, and every testbench's CPU recorded with the
+       total and its two-core time.
+     - CPU time of each testbench in the README, ci_time, notes on the cost of a clock cycle
+       and on transient settings. No run was made on a two-core machine.

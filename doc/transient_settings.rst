@@ -127,3 +127,91 @@ with the best figure, 0.034 LSB (bypass off). With bypass the figures that time 
 (wake.lock_error_lsb and the pulses widths) carry up to about 0.1 LSB of numerical scatter,
 which adds to their error. The next step is bypass off together with a cut in CI time
 elsewhere.
+
+Runs for a cheaper clock cycle
+------------------------------
+
+The whole circuit costs its clock cycles, so we looked for settings that cost less and are no
+less accurate than the sign-off settings above (100 ps, trtol 7, bypass). `make convergence` was
+run again on the schematic loop testbench (cells unchanged since e395b80) with the reference
+and seven candidates at tt and ss_hot, eight to twelve runs sharing the 8 cores. Figures are
+candidate minus reference in LSB over cycles 100 to 152. The reference settled at +0.008 LSB at
+tt and +0.022 LSB at ss_hot, as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 14
+
+   * - Candidate
+     - settled, tt
+     - single, tt
+     - settled, ss_hot
+     - single, ss_hot
+   * - 100 ps, trtol 7, bypass (sign-off)
+     - -0.030
+     - -0.101
+     - +0.021
+     - +0.081
+   * - 200 ps, trtol 7, no bypass
+     - -0.017
+     - +0.064
+     - -0.004
+     - -0.021
+   * - 200 ps, trtol 7, bypass
+     - +0.011
+     - +0.089
+     - +0.001
+     - +0.093
+   * - 100 ps, trtol 7, bypass, reltol 2e-3
+     - +0.005
+     - -0.114
+     - -0.006
+     - +0.078
+   * - 200 ps, trtol 7, no bypass, reltol 2e-3
+     - -0.201
+     - -0.207
+     - -0.001
+     - -0.001
+   * - step set by the truncation error (1 ns cap), bypass
+     - -6.2
+     - -22.3
+     - +0.030
+     - -0.358
+   * - the same, no bypass
+     - -0.895
+     - -8.23
+     - +0.015
+     - -0.317
+   * - the same with reltol 2e-3, with and without bypass
+     - -5.6, -25.4
+     - -25.8, -25.4
+     - -9.1, -6.1
+     - -21.9, -21.9
+
+What we found:
+
+- With the step left to the truncation error, the loop is lost. Steps grow to nearly a
+  nanosecond between edges, and at tt the detector slipped twice in 160 cycles, each time
+  clamping vctrl and relocking from the short side. With bypass the single delays that stayed
+  locked scattered by up to 0.36 LSB. A maximum step is needed for the detector's reset pulse,
+  which lasts 250 to 600 ps.
+- At 200 ps without bypass both figures are better than at the sign-off settings at both
+  corners, and the profile puts its cost 19 % lower (note on the cost of a clock cycle). The
+  whole circuit did not bear this out. The wake testbench at this setting on b80ff15 (tt,
+  ss_hot and ss_cold, with the model's fit at the same setting; the ff_cold run was stopped)
+  kept every row, but the three widths at tt came out 0.06 to 0.14 LSB longer than in the
+  same testbench at 100 ps with bypass on f5c53e2 (2064.13, 3039.07 and 1056.04 LSB against
+  2064.01, 3038.93 and 1055.98), while the model fitted at either setting gave the same widths
+  within 0.03 LSB. The figures of the f5c53e2 run were computed from its records with
+  pwm.wake, because its own logic-current step failed on a script changed during the run.
+  model_agree at tt went from 0.077 to 0.196 LSB against 0.2,
+  lock_error from 0.075 to 0.130 LSB and width_error from 0.076 to 0.089 LSB, and model_agree
+  read 0.126 and 0.152 LSB at ss_hot and ss_cold. The loop testbench times only the line's
+  slow edges, and the pwm's fast edges through the combiner are not in it. We did not take
+  the setting, since it brings a met row to within 2 % of its limit with numerical error.
+- Bypass at 200 ps and reltol 2e-3 at 100 ps each make one single figure worse than the
+  sign-off settings, and reltol 2e-3 at 200 ps moves the settled delay at tt by 0.2 LSB. None
+  of them was taken.
+- The sign-off settings stay at 100 ps, trtol 7 and bypass, and transient_settings stays listed.
+  The best single figures remain those of 100 ps without bypass (0.033 and 0.034 LSB), which
+  costs a quarter more. The cost of each setting is in the note on the cost of a clock cycle.

@@ -135,11 +135,10 @@ Cw_rst_win rst_win 0 20f
 
 
 def record():
-    # The whole circuit's transient settings, so the model is fitted with the time steps of the
-    # runs it is compared with. A 50 ps step moved the line delay by 0.07 LSB and cost twice the
-    # time.
+    # The whole circuit's 100 ps step, so the model is fitted with the time steps of the runs it
+    # is compared with. A 50 ps step moved the line delay by 0.07 LSB and cost twice the time.
     nodes = " ".join(f"v({name})" for name in RECORDED)
-    return f"""tran $&max_step {STOP_CYCLES * PERIOD} 0 $&max_step
+    return f"""tran 100p {STOP_CYCLES * PERIOD} 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata fit.txt {nodes}
@@ -155,7 +154,6 @@ def deck(env, vctrl):
             f".include {env['header']}\n.include {env['netlist']}\n{cells}"
             f"{project_file('cells/wires/delay_line_wires.spice')}"
             f"{project_file('cells/wires/tap_mux_wires.spice')}"
-            f"{project_file('benches/common/transient.spice')}"
             f"{fit_bench(env['vdd'], vctrl)}\n.control\n{record()}.endc\n.end\n")
 
 

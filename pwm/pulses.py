@@ -58,7 +58,7 @@ Vpd pd_source 0 0
 
 .control
 save v(pwm) v(xdut.vctrl)
-tran $&max_step {STOP_CYCLES * PERIOD} 0 $&max_step
+tran $&edge_step {STOP_CYCLES * PERIOD} 0 $&edge_step
 set wr_singlescale
 set wr_vecnames
 wrdata pulses.txt v(pwm) v(xdut.vctrl)

@@ -30,7 +30,7 @@ Bgap clock_gated 0 v=v(clk_source)*v(clock_run)
 
 .control
 save v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32) v(clock_run)
-tran $&max_step {stop} 0 $&max_step
+tran $&edge_step {stop} 0 $&edge_step
 set wr_singlescale
 set wr_vecnames
 wrdata relock.txt v(clock_run) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)

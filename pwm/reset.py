@@ -27,7 +27,7 @@ Vpd pd_source 0 0
 
 .control
 save v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)
-tran $&max_step {STOP_CYCLES * PERIOD} 0 $&max_step
+tran $&average_step {STOP_CYCLES * PERIOD} 0 $&average_step
 set wr_singlescale
 set wr_vecnames
 wrdata reset.txt v(rstb) v(xdut.vctrl) v(xdut.xline.n0) v(xdut.xline.n32)

@@ -26,7 +26,7 @@ Vpd pd_source 0 pwl(0 0 {{t_sleep}} 0 {{t_sleep+200p}} {{vdd}})
 
 .control
 save v(pd) v(xdut.xline.n0) i(vdd)
-tran $&max_step {STOP_CYCLES * PERIOD} 0 $&max_step
+tran $&average_step {STOP_CYCLES * PERIOD} 0 $&average_step
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.txt v(pd) v(xdut.xline.n0) i(vdd)
