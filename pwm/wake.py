@@ -40,6 +40,7 @@ Vpd pd_source 0 pwl(0 {{vdd}} {{t_release}} {{vdd}} {{t_release+200p}} 0)
 .control
 save v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) v(pwm) i(vdd)
 tran $&edge_step {STOP_CYCLES * PERIOD:.6g} 0 $&edge_step
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) v(pwm) i(vdd)
