@@ -25,8 +25,8 @@ First review
      - breaks exact pulses
      - The input gate is AND(clk, line_en), so node 0 rises 1 to 3 ns after clk and the
        line rests low. The window logic is timed against that phase.
-     - pulses_typ and pulses (codes with fine parts 0 and 31). The logic testbench's
-       window checks and the flow's t8 and t24 clocks are not built yet.
+     - wake at every corner (codes with fine parts 0 and 31), the logic testbench's window
+       checks and the flow's t8 and t24 clocks
    * - 2
      - In power-down vctrl = vdd keeps the degenerated leg at full current and the pulls
        force the bias diodes on, 0.1 to 1 mA.
@@ -87,7 +87,8 @@ First review
      - breaks exact pulses at corners
      - The clamp follows pd and rstb, not bias_en. The pulses testbench pulses rstb, then
        presets vctrl to the trimmed value until just before pfd_en rises.
-     - pulses at every corner (vctrl_trim beside vctrl_ref_frame)
+     - reset, sleep and relock, which preset vctrl the same way; pulses, now a block
+       testbench with no row
    * - 10
      - About 900 BSIM4 devices at 1.5 to 5 s per clock cycle make a 640-cycle pulses run
        take up to 53 minutes, and CI several CPU-hours.
@@ -105,7 +106,7 @@ First review
      - costs all margin on the locked current
      - Tap buffers limit their crowbar current, and only nodes 0, 8, 24 and 32 drive an aux
        buffer. Budget 200 uA on transistors plus 40 uA of logic current from the flow.
-     - pulses_typ (supply_ma)
+     - wake (supply_ma at tt, with the routed logic's current)
 
 Second review
 -------------
@@ -295,7 +296,7 @@ SNDR computed from pulse edges.
      - the logic testbench cannot see the logic
      - The model instantiates tapline_ctrl and models only the line's node times (t8 and t24
        included), the mux paths and the combiner's flops sampling set_win and rst_win.
-     - model_agree in pulses at every corner; the logic testbench (logic_bench) with the
+     - model_agree in wake at every corner; the logic testbench (logic_bench) with the
        planted fault reset_window_late
    * - D4
      - The flow runs in its own command testbench at its slow and fast corners, and
@@ -306,7 +307,8 @@ SNDR computed from pulse edges.
        pulses_typ estimates the logic's active current from that netlist with OpenSTA at tt,
        with the switching of a gate-level run of the same netlist, and adds it to supply_ma as
        an estimate. The flow testbench prints its slack, route violations and routed power.
-     - pulses_typ (logic_ma, supply_ma), flow testbench (power_uw), datasheet
+     - superseded by E3: wake (logic_ma and supply_ma from the routed block), flow
+       testbench (power_uw), datasheet
    * - D5
      - A gate-level copy of the logic running in the sleep deck adds about 2,100 transistors to
        four runs for about 20 nA of leakage, and the plan opened a header switch on a rule that
@@ -359,5 +361,6 @@ belong to the mode as well.
        profiled and the transient settings changed only where the convergence testbench shows
        them as accurate, a cheaper trim search, and every testbench's CPU recorded with the
        total and its two-core time.
-     - CPU time of each testbench in the README, ci_time, notes on the cost of a clock cycle
-       and on transient settings. No run was made on a two-core machine.
+     - CPU time of each testbench in the README, ci_time and cycle_cost (both unmet, 6.37
+       CPU-hours and about 8 s a cycle), notes on the cost of a clock cycle and on transient
+       settings. No run was made on a two-core machine.

@@ -34,32 +34,32 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 delay_line and replica_bias are drawn in Magic and every row below runs them extracted
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `.ci/run` on a clean
-clone of 0616215 with an empty HOME (`signoff run -j 8` on each configuration, every corner).
+clone of 0fc15cd with an empty HOME (`signoff run -j 8` on each configuration, every corner).
 The voice rows and mux_spread come from the model, fitted from transistor runs of the same
 testbench. The logic rows come from Icarus and the stock OpenROAD flow. Every other row is a
-transistor figure. Every configuration ended SIGNOFF PASS in that run, and later commits change only documents,
-plots, the pending list and the wording of one error message. doc/datasheet.md gives
-every figure with its source and the main curves.
+transistor figure. Every configuration ended SIGNOFF PASS in that run, and later commits change
+only documents, plots and the pending list. doc/datasheet.md gives every figure with its source
+and the main curves.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | wake_lock_cycles | wake.lock_cycles | ≤ 200 | 33 | 42 | 39 | 26 | extracted line and bias | met |
-| wake_lock_error | wake.lock_error_lsb | ≤ 0.25 LSB | 0.034 | 0.070 | 0.046 | 0.028 | extracted line and bias | met |
+| wake_lock_error | wake.lock_error_lsb, cycle 200 to the end of the low frame | ≤ 0.25 LSB | 0.075 | 0.089 | 0.079 | 0.064 | extracted line and bias | met |
 | startup_below_period | wake.start_delay_ratio | ≤ 0.8 T | 0.388 | 0.552 | 0.607 | 0.284 | extracted line and bias | met |
-| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.072 | 0.103 | 0.082 | 0.130 | extracted line and bias | met |
-| exact_typ | pulses_typ.width_error_lsb | ≤ 0.5 LSB | 0.059 | | | | extracted line and bias | met |
-| exact_corners | pulses.width_error_lsb | ≤ 0.5 LSB | 0.030 | 0.103 | 0.050 | 0.070 | extracted line and bias | met |
-| even_taps | taps.dnl_lsb at the tap outputs, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.157 (worst sample) | | | | extracted line and bias | met |
-| voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.75 (worst sample) | | | | model | met |
-| voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.75 (worst sample) | | | | model | met (stretch) |
-| battery_locked | pulses_typ.supply_ma | ≤ 0.25 mA | 0.146 | | | | extracted line and bias, 0.118 mA, with the logic's 0.028 mA estimated | met |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.207 | 0.176 | 0.176 | 0.287 | extracted line and bias, with the logic's netlist on transistors | met |
-| model_agree | pulses.model_error_lsb | ≤ 0.2 LSB | 0.083 | 0.079 | 0.122 | 0.062 | model against extracted line and bias | met |
-| mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.013 | 0.009 | 0.013 | 0.031 | model fit, extracted line and bias | met |
-| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.612 | 0.303 | extracted line and bias | met |
+| loop_stability | wake.overshoot_lsb | ≤ 0.25 LSB | 0.072 | 0.089 | 0.082 | 0.130 | extracted line and bias | met |
+| exact_typ | wake.width_error_lsb | ≤ 0.5 LSB | 0.076 | | | | extracted line and bias | met |
+| exact_corners | wake.width_error_lsb | ≤ 0.5 LSB | 0.076 | 0.047 | 0.041 | 0.027 | extracted line and bias | met |
+| even_taps | taps.dnl_lsb at the tap outputs, 20 mismatch samples at tt | ≤ 0.3 LSB | 0.186 (worst sample) | | | | extracted line and bias | met |
+| voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.77 (worst sample) | | | | model | met |
+| voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.77 (worst sample) | | | | model | met (stretch) |
+| battery_locked | wake.supply_ma over the ref and high frames | ≤ 0.25 mA | 0.160 | | | | extracted line and bias, 0.118 mA, with the routed logic's 0.042 mA estimated | met |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.207 | 0.174 | | 0.285 | extracted line and bias, with the logic's netlist on transistors; ss_cold at 85 °C is ss_hot | met |
+| model_agree | wake.model_error_lsb | ≤ 0.2 LSB | 0.077 | 0.070 | 0.138 | 0.039 | model against extracted line and bias | met |
+| mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.017 | 0.009 | 0.012 | 0.031 | model fit, extracted line and bias | met |
+| reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.299 | extracted line and bias | met |
 | relock_cycles | relock.relock_cycles, 2 µs gap | ≤ 200 | | 40 | | 41 | extracted line and bias | met |
-| relock_error | relock.relock_error_lsb, cycles 100 to 120 | ≤ 0.25 LSB | | 0.089 | | 0.053 | extracted line and bias | met |
-| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 14.2 | 37.4 | 35.6 | 22.1 | extracted line and bias, schematic detector and pump | met |
+| relock_error | relock.relock_error_lsb, cycles 100 to 120 | ≤ 0.25 LSB | | 0.077 | | 0.049 | extracted line and bias | met |
+| pump_offset | pump.offset_abs_ps | ≤ 61 ps | 14.3 | 37.4 | 35.6 | 22.1 | extracted line and bias, schematic detector and pump | met |
 | pump_offset_mismatch | pump.offset_abs_ps, 20 samples at tt | ≤ 61 ps | 46.3 (worst sample) | | | | extracted line and bias, schematic detector and pump | met |
 | pump_match | pump.match_pct | ≤ 5 % | 1.3 | 0.6 | 0.9 | 2.0 | extracted line and bias, schematic detector and pump | met |
 | pump_reset_width | pump.reset_ps | 150 to 600 ps | 349 | 511 | 524 | 249 | schematic | met |
@@ -73,11 +73,13 @@ every figure with its source and the main curves.
 | flow_route_violations | flow.route_violations | 0 | 0 | | | | routed block | met |
 
 The logic's current is not simulated on transistors while it runs, because the logic runs in
-ngspice through d_cosim. pulses_typ adds an estimate of its active current, 0.028 mA, made with
-OpenSTA at tt from the synthesised netlist with the switching of a gate-level Icarus run over
-the ref and high frames and the clock period of the run. The flow testbench reports 74.7 µW
-(41.5 µA at 1.8 V) for the routed block at tt, with its clock trees and hold buffers, from the
-switching of its own gate-level run. Both are estimates from Liberty. In power-down the sleep
+ngspice through d_cosim. The build routes the logic with the stock OpenROAD flow, and the wake
+testbench adds an estimate of the routed block's active current at tt, 0.042 mA, made with
+OpenSTA from the routed netlist and its extracted wire parasitics (clock trees and hold
+buffers included), with the switching of a gate-level Icarus run of the same netlist over the
+ref and high frames and the clock period of the run. The flow testbench reports 74.7 µW
+(41.5 µA at 1.8 V) for the same block from the switching of its own run of 64 frames of a sine.
+Both are estimates from Liberty. In power-down the sleep
 testbench solves the synthesised netlist on transistors at its operating point, held on a
 supply of its own, and its 2 to 21 nA are added to supply_ua. That is far below the 0.4 µA at which the logic would need a header
 switch, so it has none.
@@ -103,12 +105,12 @@ The drawn cells pass their own configurations: DRC clean in KLayout and Magic, L
 and one row each (element_spread of the line at a fixed stand-in bias, 1.5 to 3.7 %, at most
 6 %; bias_current of the bias at vctrl = 1.0 V, 65 to 92 µA, 45 to 100 µA). The planted layout
 fault (the degeneration device drawn at half length) is caught by LVS, and the planted pump
-fault (the up sources' enable switches drawn at full width) by pump_match (37 to 64 % at the four corners, against 5 %).
+fault (the up sources' enable switches drawn at full width) by pump_match (37 to 63 % at the four corners, against 5 %).
 
-The three widths of pulses_typ at tt are 2064.01, 3038.95 and 1055.99 LSB for the codes 2064,
-3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.734 V in the
-reference frame. The trimmed lock voltage is 0.734 V at tt, 0.795 V at ss_hot, 0.870 V at
-ss_cold and 0.698 V at ff_cold.
+The three widths of the wake testbench at tt are 2064.01, 3038.93 and 1055.98 LSB for the codes
+2064, 3039 and 1056 (each width includes the same fixed offset), with vctrl at 0.735 V in the
+reference frame. The loop holds vctrl at 0.735 V at tt, 0.795 V at ss_hot, 0.871 V at ss_cold
+and 0.698 V at ff_cold through the frames.
 
 What is open on the transistors:
 
@@ -116,85 +118,94 @@ What is open on the transistors:
   over the last 50 cycles of wake) with a cycle-to-cycle correlation of 0.6 to 0.7. The loop
   testbench shows that this wander is numerical: it comes with device bypass, and a run
   without bypass is steady. It sets most of lock_error and of the single-edge width errors.
-  Bypass off would cost about a fifth more time on the whole circuit, and its 100 ps step still
-  sits 0.033 LSB off a fine-step reference (transient_settings, pending; note on transient
-  settings).
+  Bypass off at 100 ps would cost a quarter more time on the whole circuit and still sits
+  0.033 LSB off a fine-step reference. Bypass off at 200 ps costs less than the sign-off
+  settings but moved the pwm widths at tt by up to 0.14 LSB (transient_settings, pending; note
+  on transient settings).
 - At two crossings of the specification's ranges the bias poles exceed their 10 ns budget
   (corner_crossings, pending; note on the crossings).
+- A whole-circuit cycle costs about 8 s of CPU against the plan's 3.0 s, so CI takes 6.37
+  CPU-hours against 3.5 and cannot land on a two-core machine (cycle_cost and ci_time, pending;
+  Run times below).
+- The supply-feedforward correction is not built yet (supply_feedforward, pending).
 
 ![Wake from power-down at tt](doc/wake_lock.png)
 
-The plot is drawn by `python3 -m pwm.plot` from the wake deck at tt of an earlier clean-clone
-run, of e395b80 (extracted line and bias). `make typical` draws it again from `signoff sim ...
-wake --corner tt`, which runs the same deck.
+The plot is drawn by `make datasheet-plots` from the wake testbench at tt of the clean-clone run
+of 0fc15cd (extracted line and bias), through the three frames to the fall of the low pulse.
+`make typical` draws it into build/ from `signoff sim ... wake --corner tt`, which runs the same
+testbench.
 
 ![Spectrum of the model's 1 kHz sine at tt](doc/spectrum.png)
 
-The spectrum is drawn by `make` from the taps testbench at tt with no mismatch (model with the
-extracted line and bias, 76.0 dB A-weighted).
+The spectrum is drawn by `make datasheet-plots` from the taps testbench at tt with no mismatch
+(model with the extracted line and bias, 76.0 dB A-weighted), on 0fc15cd.
 
 ![delay_line, drawn](doc/delay_line_layout.png)
 
 ![replica_bias, drawn](doc/replica_bias_layout.png)
 
-The block testbenches (line_bias, pfd_pump, mux_combiner, loop and jitter) carry no rows and are not
-run by `signoff run`. `signoff sim signoff/tapline.toml BENCH --corner tt` runs one of them at
+The block testbenches (pulses, line_bias, pfd_pump, mux_combiner, loop and jitter) carry no rows
+and are not run by `signoff run`. pulses runs the three frames alone from the trimmed vctrl. `signoff sim signoff/tapline.toml BENCH --corner tt` runs one of them at
 one corner. The loop testbench prints the terms of the static phase error (settled error,
 ref and fb skew, up and dn widths).
 
 ## Run times
 
 Every testbench runs on one thread, and `signoff run -j 8` runs eight at a time. The clean-clone
-`.ci/run` of 0616215 took 75.7 min on 8 cores and 8.27 CPU-hours (user and system time of
-`.ci/run`, with nothing else running), within the 90 min and 9 CPU-hours that CI may take but
-well over the aim of 30 min (ci_time, pending). The times below are each run's wall time in
-that run, which is its CPU time within a few per cent. The trim search before each command
-testbench took 31 to 60 s.
+`.ci/run` of 0fc15cd took 70.9 min on 8 cores and 6.37 CPU-hours (user and system time of
+`.ci/run`, with nothing else running), against 8.27 CPU-hours and 75.7 min for 0616215 and
+about 9.8 CPU-hours and 95 min for dc1e504. The plan allows 3.5 CPU-hours (aim 3), 45 min on
+8 cores (aim 30) and 45 min for the longest run, and none of the three is met (ci_time and
+cycle_cost, pending). On two cores the same run would need about 3.2 hours (6.37 CPU-hours over
+two, with the build, the unit tests and the drawn cells' checks, about 4 min in all, running
+alone), past the landing's 120 minutes. The times below are each run's wall time in that run,
+which is its CPU time within a few per cent.
 
 | Testbench | Form | Cycles of the whole circuit | Time a run | Runs | CPU in all |
 |---|---|---|---|---|---|
-| pulses | command, trim search, whole circuit, then the model fit | 302 | 39 to 43 min | 4 | 2.7 h |
-| wake | deck | 225 | 29 to 33 min | 4 | 2.1 h |
-| pulses_typ | deck, tt only | 435 | 56 min | 1 | 0.9 h |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 19 to 20 min | 2 | 0.6 h |
-| pump | command, trim search, then detector, pump and buffer | none | 1.1 to 1.7 min | 4 corners and 20 samples | 0.6 h |
-| taps | command, trim search in the same session, then the tap outputs and the model's SNDR | none | 1.1 to 1.4 min | 20 samples at tt | 0.4 h |
-| reset | command, trim search then whole circuit | 40 | 3.2 to 4.1 min | 4 | 0.2 h |
-| sleep | command at 85 °C, trim search, whole circuit, then the logic's netlist held on transistors | 47 | 3.1 to 3.4 min | 4 | 0.2 h |
-| model | command, trim search, then line, bias, mux and combiner for the fit | none | 2.2 to 2.5 min | 4 | 0.2 h |
-| planted faults | pump at 4 corners, model at 4 corners, logic | | 5.1 min wall | | 0.25 h |
-| flow | command, the stock OpenROAD flow and its reports | | 2.0 min | 1 | |
+| wake | command, whole circuit from the release of pd through the three frames, then the model fit | 435 | 58.6 to 63.7 min | 4 | 4.03 h |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 23.4 to 26.0 min | 2 | 0.82 h |
+| pump | command, trim search, then detector, pump and buffer | none | 0.8 to 1.4 min | 4 corners and 20 samples | 0.43 h |
+| taps | command, trim search in the same session, then the tap outputs and the model's SNDR | none | 0.7 to 1.0 min | 20 samples at tt | 0.29 h |
+| reset | command, trim search then whole circuit | 33 | 3.1 to 3.8 min | 4 | 0.22 h |
+| model | command, trim search, then line, bias, mux and combiner for the fit | none | 2.5 to 3.0 min | 4 | 0.18 h |
+| sleep | command at 85 °C, trim search, whole circuit, then the logic's netlist held on transistors | 47 | 3.1 to 3.3 min | 3 | 0.16 h |
+| planted faults | pump at 4 corners, model at 4 corners, logic | | 4.3 min wall | 9 | 0.20 h |
+| drawn cells | DRC, LVS and extraction of delay_line and replica_bias, and their rows | | 1.5 min wall | | 0.05 h |
+| flow | command, the stock OpenROAD flow and its reports | | 1.4 min | 1 | 0.02 h |
+| build | `make rtl layout`: the stock flow through routing, the model, the layouts | | 1.7 min | 1 | 0.03 h |
 | logic | command, two Icarus testbenches | | 0.1 min | 1 | |
-| unit tests | pytest | | 37 s | 1 | |
+| unit tests | pytest | | 25 s | 1 | |
 
-The run started the testbenches in the order of the rows that use them, so the four wake runs,
-pulses_typ and three pulses runs took the eight threads first and the fourth pulses run waited
-for a wake run. That pulses run ended the testbenches 68 min after `signoff run` began on
-signoff/tapline.toml, and the planted faults followed. The schematic-only blocks at four
-corners and the 40 mismatch samples filled the threads that the long runs left.
+The four wake runs start first and set the length of the run. The other testbenches filled the
+remaining threads and had ended 33 min into `signoff run` on signoff/tapline.toml, so for the
+last 30 min four cores stood idle. The planted faults followed the wake runs.
 
-Nearly all of that time is device evaluation. The reset deck at tt, run with `rusage all` on
-the same sources while other runs shared the machine, solved 6924 equations at 10319 timepoints (9 % of them rejected) with 4.6
-Newton iterations a timepoint, and spent 124 of its 179 s loading the devices, 24 s factoring
-and 7 s solving. The step is at its 100 or 200 ps maximum for most of each cycle, because some
-node of the line is always switching, so the cost follows the number of timepoints, which
-the transient settings set.
+Nearly all of the time is whole-circuit cycles, and nearly all of a cycle is device evaluation.
+The wake run's own accounting (`rusage all` in its log) gives 7.8 to 8.6 s of CPU a cycle at
+the four corners, 420 to 436 timepoints a cycle (2 to 3 % rejected) and 4.4 to 5.2 Newton
+iterations a timepoint, with three quarters of the time in loading the devices. The note on the
+cost of a clock cycle gives the profile of each transient setting and why
+none that is cheaper holds the figures; the plan's 3.0 s a cycle is not met.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
-make          # synthesises the logic, builds the model and the two layouts, runs the taps testbench at tt, draws doc/spectrum.png
+make          # routes the logic, builds the model and the two layouts, runs the taps testbench at tt, draws build/spectrum.png
 make test     # what CI runs: unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` takes about two minutes on 8 cores. It prints the tap DNL and INL of the extracted line
-and bias at the trimmed vctrl at tt, and the A-weighted SNDR that the model gives with those
-taps for the 0.5 full-scale 1 kHz sine, and draws that sine's filtered spectrum into
-doc/spectrum.png. `make typical` runs the hour-long wake and pulses_typ decks at tt, prints
-the three widths of the typical pulses (width_ref_lsb, width_high_lsb, width_low_lsb) and
-draws vctrl and the line error during wake into doc/wake_lock.png.
+`make` takes about four minutes on 8 cores, most of it the stock flow that routes the logic. It
+prints the tap DNL and INL of the extracted line and bias at the trimmed vctrl at tt, and the
+A-weighted SNDR that the model gives with those taps for the 0.5 full-scale 1 kHz sine, and
+draws that sine's filtered spectrum into build/spectrum.png. It writes nothing outside build/.
+`make typical` runs the wake testbench at tt on the whole circuit (about an hour), which
+prints the wake figures, the three widths of the frames (width_ref_lsb, width_high_lsb,
+width_low_lsb), the model's agreement and the locked current, and draws vctrl and the line
+error into build/wake_lock.png.
 `make test` prints the pending list, signoff/pending, then runs `signoff run` on
 signoff/delay_line.toml and signoff/replica_bias.toml (DRC, LVS, extraction and one row on each
 drawn cell) and last on signoff/tapline.toml, whose verdict is the last line. `.ci/run`
@@ -202,9 +213,10 @@ installs what the project uses and then runs `make test`.
 
 Four more targets run outside CI and their results are recorded in doc/:
 
-- `make datasheet-plots` draws the datasheet's curves (doc/wake_corners.png, width_error.png,
-  tap_linearity.png and spectrum_worst.png) from the run folder of a finished `make test`, or
-  from `SIGNOFF_RUN=FOLDER`. The committed plots come from the clean-clone run of 0616215.
+- `make datasheet-plots` draws the datasheet's curves into doc/ (wake_lock.png, wake_corners.png,
+  width_error.png, tap_linearity.png, spectrum_worst.png and spectrum.png) from the run folder
+  of a finished `make test`, or from `SIGNOFF_RUN=FOLDER`, and from the taps testbench at tt
+  with no mismatch, which it runs. It is the only target that writes into doc/.
 - `make jitter` runs the jitter deck at tt, the `.noise` estimate of the line's edge jitter.
 
 - `make convergence` runs the loop testbench at tt and ss_hot with the sign-off transient

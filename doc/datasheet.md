@@ -12,7 +12,7 @@ Every figure below names its source: **extracted** (delay_line and replica_bias 
 and extracted with capacitance, the detector, pump, mux and combiner as schematic with estimated
 wire loads), **schematic**, **model** (the real-number model with parameters fitted from
 transistor runs at the same corner), or **estimate**. Unless a figure says otherwise it comes
-from the clean-clone `.ci/run` of 0616215 (`signoff run -j 8`), at the corners of the table below.
+from the clean-clone `.ci/run` of 0fc15cd (`signoff run -j 8`), at the corners of the table below.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -43,11 +43,11 @@ time takes effect in the next frame.
 | Quantity | Value | Source |
 |---|---|---|
 | frame period | 128 T = 5.000 µs | logic |
-| pwm rise after the clock edge that starts the frame | 2.60 (3.15 at ss_hot, 3.34 at ss_cold, 2.19 at ff_cold) ns at tt | model parameters fitted in pulses, tt |
+| pwm rise after the clock edge that starts the frame | 2.60 (3.15 at ss_hot, 3.34 at ss_cold, 2.19 at ff_cold) ns at tt | model parameters fitted in wake |
 | width | W = c · LSB + W0 | |
-| fixed offset W0 | +0.01 LSB at tt after wake (pulses_typ), -0.07 to +0.06 LSB over the corners (pulses) | extracted, pulses and pulses_typ |
+| fixed offset W0 | +0.01 LSB at tt after wake, -0.02 to +0.07 LSB over the corners | extracted, wake |
 | codes below 32 and above 4063 | give 32 and 4063 | logic testbench |
-| width error of codes 32 to 4063 against code 2064 | 0.029 LSB at most | model, parameters of pulses at tt |
+| width error of codes 32 to 4063 against code 2064 | 0.029 LSB at most | model, parameters of wake at tt |
 
 After pd falls the logic takes its release through two flops. bias_en rises at the third clock
 edge, line_en after the fourth (on a falling clock edge, so no runt pulse enters the line),
@@ -56,29 +56,30 @@ pfd_en at the eighth and the first frame starts at the eleventh. The line is loc
 
 ![Line delay during wake at each corner](wake_corners.png)
 
-The plot is drawn by `make datasheet-plots` from the wake decks of 0616215 (extracted).
+The plot is drawn by `make datasheet-plots` from the wake testbench of 0fc15cd (extracted), which
+goes on through the ref, high and low frames to cycle 435.
 
 ## Characteristics
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | wake_lock_cycles | ≤ 200 cycles from pd release | 33 | 42 | 39 | 26 | extracted |
-| wake_lock_error | ≤ 0.25 LSB, cycle 200 to the end | 0.034 | 0.070 | 0.046 | 0.028 | extracted |
+| wake_lock_error | ≤ 0.25 LSB, cycle 200 to the end | 0.075 | 0.089 | 0.079 | 0.064 | extracted |
 | startup_below_period | first line delay ≤ 0.8 T | 0.388 | 0.552 | 0.607 | 0.284 | extracted |
-| loop_stability | overshoot ≤ 0.25 LSB | 0.072 | 0.103 | 0.082 | 0.130 | extracted |
-| exact_typ | width error ≤ 0.5 LSB after wake | 0.059 | | | | extracted |
-| exact_corners | width error ≤ 0.5 LSB from the locked vctrl | 0.030 | 0.103 | 0.050 | 0.070 | extracted |
-| even_taps | tap DNL ≤ 0.3 LSB, 20 mismatch samples | 0.157 (worst sample) | | | | extracted |
-| voice_sndr | A-weighted SNDR ≥ 66 dB, 0.5 FS 1 kHz, worst sample | 74.75 | | | | model with extracted tap errors |
-| voice_stretch | as voice_sndr, ≥ 72 dB (stretch) | 74.75 | | | | model with extracted tap errors |
-| battery_locked | ≤ 0.25 mA locked | 0.146 | | | | extracted, with the logic's estimate |
-| battery_sleep | ≤ 1 µA in power-down at 85 °C | 0.207 | 0.176 | 0.176 | 0.287 | extracted, with the logic's netlist on transistors |
-| model_agree | model against transistors ≤ 0.2 LSB | 0.083 | 0.079 | 0.122 | 0.062 | model against extracted |
-| mux_spread | fitted mux path spread ≤ 0.1 LSB | 0.013 | 0.009 | 0.013 | 0.031 | model fit, extracted |
+| loop_stability | overshoot ≤ 0.25 LSB | 0.072 | 0.089 | 0.082 | 0.130 | extracted |
+| exact_typ | width error ≤ 0.5 LSB after wake | 0.076 | | | | extracted |
+| exact_corners | width error ≤ 0.5 LSB, each frame started with vctrl locked | 0.076 | 0.047 | 0.041 | 0.027 | extracted |
+| even_taps | tap DNL ≤ 0.3 LSB, 20 mismatch samples | 0.186 (worst sample) | | | | extracted |
+| voice_sndr | A-weighted SNDR ≥ 66 dB, 0.5 FS 1 kHz, worst sample | 74.77 | | | | model with extracted tap errors |
+| voice_stretch | as voice_sndr, ≥ 72 dB (stretch) | 74.77 | | | | model with extracted tap errors |
+| battery_locked | ≤ 0.25 mA locked | 0.160 | | | | extracted, with the routed logic's estimate |
+| battery_sleep | ≤ 1 µA in power-down at 85 °C | 0.207 | 0.174 | as ss_hot | 0.285 | extracted, with the logic's netlist on transistors |
+| model_agree | model against transistors ≤ 0.2 LSB | 0.077 | 0.070 | 0.138 | 0.039 | model against extracted |
+| mux_spread | fitted mux path spread ≤ 0.1 LSB | 0.017 | 0.009 | 0.012 | 0.031 | model fit, extracted |
 | relock_cycles | ≤ 200 cycles after a 2 µs clock gap | | 40 | | 41 | extracted |
-| relock_error | ≤ 0.25 LSB, cycles 100 to 120 after the gap | | 0.089 | | 0.053 | extracted |
-| reset_restarts_short | first line delay after rstb ≤ 0.8 T | 0.392 | 0.557 | 0.612 | 0.303 | extracted |
-| pump_offset | static offset ≤ 61 ps | 14.2 | 37.4 | 35.6 | 22.1 | extracted line and bias, schematic pump |
+| relock_error | ≤ 0.25 LSB, cycles 100 to 120 after the gap | | 0.077 | | 0.049 | extracted |
+| reset_restarts_short | first line delay after rstb ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.299 | extracted |
+| pump_offset | static offset ≤ 61 ps | 14.3 | 37.4 | 35.6 | 22.1 | extracted line and bias, schematic pump |
 | pump_offset_mismatch | ≤ 61 ps, 20 mismatch samples | 46.3 (worst sample) | | | | extracted line and bias, schematic pump |
 | pump_match | ≤ 5 % | 1.3 | 0.6 | 0.9 | 2.0 | extracted line and bias, schematic pump |
 | pump_reset_width | 150 to 600 ps | 349 | 511 | 524 | 249 | schematic |
@@ -98,34 +99,36 @@ since the kit has no view at -20 °C and the cold view is the slower one at 1.60
 ![Width error of every code in the model](width_error.png)
 
 The width error repeats with the fine code k, because each tap and mux path has its own fitted
-delay. Drawn by `make datasheet-plots` from the parameters that pulses fitted at tt in 0616215.
+delay. Drawn by `make datasheet-plots` from the parameters that the wake testbench fitted at tt in 0fc15cd.
 
 ![Tap DNL and INL of the worst mismatch sample](tap_linearity.png)
 
-The worst of the 20 mismatch samples of the taps testbench at tt (sample 11, 0.157 LSB), from the tap outputs that the mux sees (extracted line and bias at that sample's trimmed vctrl). Drawn by `make datasheet-plots` from 0616215.
+The worst of the 20 mismatch samples of the taps testbench at tt (sample 5, 0.186 LSB), from the tap outputs that the mux sees (extracted line and bias at that sample's trimmed vctrl). Drawn by `make datasheet-plots` from 0fc15cd.
 
 ![Filtered spectrum of the worst mismatch sample](spectrum_worst.png)
 
-The model with the tap errors of the sample with the lowest SNDR (sample 5, 74.75 dB A-weighted), coding the 0.5 full-scale 1 kHz sine with the naturally sampled 12-bit reference modulator, after the exact 20 kHz fifth-order Butterworth filter. Each line is one harmonic of the 1 kHz tone, relative to the tone. Drawn by `make datasheet-plots` from 0616215.
+The model with the tap errors of the sample with the lowest SNDR (sample 5, 74.77 dB A-weighted), coding the 0.5 full-scale 1 kHz sine with the naturally sampled 12-bit reference modulator, after the exact 20 kHz fifth-order Butterworth filter. Each line is one harmonic of the 1 kHz tone, relative to the tone. Drawn by `make datasheet-plots` from 0fc15cd.
 
 ## Supply current
 
 | Condition | IP on transistors | Control logic | Total | Limit |
 |---|---|---|---|---|
-| locked, tt (pulses_typ, over the ref and high frames) | 0.118 mA | 0.028 mA (estimate) | 0.146 mA | 0.25 mA |
+| locked, tt (wake, over the ref and high frames) | 0.118 mA | 0.042 mA (routed block, estimate) | 0.160 mA | 0.25 mA |
+| locked, ss_hot, ss_cold and ff_cold (wake, transistors only) | 0.115, 0.118 and 0.129 mA | not estimated | | |
 | power-down, 85 °C, tt | 0.204 µA | 0.003 µA | 0.207 µA | 1 µA |
-| power-down, 85 °C, ss_hot and ss_cold | 0.174 µA | 0.002 µA | 0.176 µA | 1 µA |
-| power-down, 85 °C, ff_cold | 0.266 µA | 0.021 µA | 0.287 µA | 1 µA |
+| power-down, 85 °C, ss_hot (and ss_cold, the same corner at 85 °C) | 0.173 µA | 0.002 µA | 0.174 µA | 1 µA |
+| power-down, 85 °C, ff_cold | 0.264 µA | 0.021 µA | 0.285 µA | 1 µA |
 
 The control logic runs in ngspice through d_cosim, so the whole-circuit decks carry no current
 for it. Two figures stand in:
 
-- Locked: the logic's active current is estimated with OpenSTA at tt from the synthesised
-  netlist, with the switching activity of a gate-level Icarus run of the same netlist over the
-  ref and high frames of pulses_typ and the clock period of that run. It is added to
-  pulses_typ's supply_ma. The flow testbench reports 74.7 µW, 41.5 µA at 1.8 V, for the routed block at tt
-  (its own gate-level run of the routed netlist, clock trees and hold buffers included).
-  Both are estimates from Liberty, not transistor figures.
+- Locked: the build routes the logic with the stock OpenROAD flow, and the wake testbench
+  estimates the routed block's active current with OpenSTA at tt, from the routed netlist with
+  its extracted wire parasitics (clock trees and hold buffers included) and the switching
+  activity of a gate-level Icarus run of the same netlist over the ref and high frames, at the
+  clock period of the run. It is added to the wake testbench's supply_ma at tt. The flow
+  testbench reports 74.7 µW, 41.5 µA at 1.8 V, for the same block from its own gate-level run
+  of 64 frames of a sine. Both are estimates from Liberty, not transistor figures.
 - Power-down: the sleep testbench solves the synthesised netlist on transistors at its
   operating point, held in its power-down state on a supply source of its own, and adds its
   current to supply_ua.
