@@ -139,5 +139,45 @@ Three attempts at a cheaper cycle are recorded above and in the note on transien
 the step left to the truncation error, reltol 2e-3 (at 100 and 200 ps), and 200 ps with and
 without bypass. None holds the figures, so a cycle still costs about 7.7 s of CPU on a loaded
 machine against the 3.0 s that the plan needs, and the whole-circuit cycles alone cost about
-5 CPU-hours against the 3.5 that CI may take in all. The measured figures of the clean-clone run
-are in the README's run times and in ci_time on the pending list.
+5 CPU-hours against the 3.5 that CI may take in all.
+
+The clean-clone `.ci/run` of 0fc15cd took 6.37 CPU-hours and 70.9 min on 8 cores, against 8.27
+CPU-hours and 75.7 min for 0616215. Testbench by testbench (wall time of each run, which is its
+CPU time within a few per cent):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench
+     - 0616215 (h)
+     - 0fc15cd (h)
+   * - wake, pulses and pulses_typ (now wake alone)
+     - 5.7
+     - 4.03
+   * - relock
+     - 0.6
+     - 0.82
+   * - pump
+     - 0.6
+     - 0.43
+   * - taps
+     - 0.4
+     - 0.29
+   * - reset
+     - 0.2
+     - 0.22
+   * - model
+     - 0.2
+     - 0.18
+   * - sleep
+     - 0.2
+     - 0.16
+   * - planted faults
+     - 0.25
+     - 0.20
+
+The relock runs took longer on the same sources because eight runs shared the cores for all of
+their 24 to 26 min, and the reset runs lost the seven cycles' saving the same way. The wake runs
+cost 7.8 to 8.6 s a cycle by their own accounting (README, Run times), and set the length of the
+run at 59 to 64 min each.
