@@ -177,7 +177,8 @@ CPU time within a few per cent):
      - 0.25
      - 0.20
 
-The relock runs took longer on the same sources because eight runs shared the cores for all of
-their 24 to 26 min, and the reset runs lost the seven cycles' saving the same way. The wake runs
+The relock runs took longer than in 0616215 with the same cycles and transient settings, and the
+reset runs, seven cycles shorter, took about as long as before. Both ran while every core was
+busy, and the cause was not traced further. The wake runs
 cost 7.8 to 8.6 s a cycle by their own accounting (README, Run times), and set the length of the
 run at 59 to 64 min each.
