@@ -5,18 +5,13 @@ from pathlib import Path
 import numpy as np
 
 from pwm import figures
-from pwm.waves import WaveError, crossings, read_wrdata
+from pwm.waves import WaveError, crossings, read_columns, release_time
 
 PERIOD = figures.PERIOD
 
 
 def load(name, columns):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = read_wrdata(folder / f"{name}.txt")
-    names = list(waves)
-    if len(names) != len(columns) + 1:
-        raise WaveError(f"{name}.txt has {names}, expected time and {columns}")
-    return waves[names[0]], {column: waves[names[i + 1]] for i, column in enumerate(columns)}
+    return read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.txt", columns)
 
 
 LOOP_SETTLED = 100
@@ -25,13 +20,6 @@ LOOP_TRACED = 40
 
 def supply_voltage(waves):
     return float(os.environ.get("SIGNOFF_VDD", "0")) or float(np.max(waves["pd"]))
-
-
-def release_time(time, pd, vdd):
-    falls = crossings(time, pd, vdd / 2, rising=False)
-    if len(falls) != 1:
-        raise WaveError(f"power-down falls {len(falls)} times, expected once")
-    return float(falls[0])
 
 
 def loop():

@@ -5,7 +5,7 @@ import numpy as np
 from pwm import figures, fit, logic_power, model
 from pwm.pulses import whole_circuit
 from pwm.spice import SimulationError, environment, run
-from pwm.waves import WaveError, crossings, mean_between, read_wrdata
+from pwm.waves import WaveError, crossings, mean_between, read_columns, release_time
 
 PERIOD = figures.PERIOD
 FRAME_CYCLES = 128
@@ -49,11 +49,7 @@ wrdata wake.txt v(pd) v(xdut.xline.n0) v(xdut.xline.n32) v(xdut.vctrl) v(pwm) i(
 
 
 def read(path):
-    waves = read_wrdata(path)
-    names = list(waves)
-    if len(names) != len(RECORDED) + 1:
-        raise WaveError(f"{path} has {names}, expected time and {RECORDED}")
-    return waves[names[0]], {name: waves[names[index + 1]] for index, name in enumerate(RECORDED)}
+    return read_columns(path, RECORDED)
 
 
 def frame_period(starts):
@@ -66,12 +62,6 @@ def frame_period(starts):
         raise WaveError(f"frames start {cycles} ns a cycle apart, not {PERIOD * 1e9:g} ns")
     return float(np.mean(spacing))
 
-
-def release_time(time, pd, vdd):
-    falls = crossings(time, pd, vdd / 2, rising=False)
-    if len(falls) != 1:
-        raise WaveError(f"power-down falls {len(falls)} times, expected once")
-    return float(falls[0])
 
 
 def measure(time, waves, vdd):

@@ -24,6 +24,15 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_columns(path, columns):
+    """Time and the named columns, in the order written, of a wrdata file."""
+    waves = read_wrdata(path)
+    names = list(waves)
+    if len(names) != len(columns) + 1:
+        raise WaveError(f"{path} has {names}, expected time and {columns}")
+    return waves[names[0]], {column: waves[names[index + 1]] for index, column in enumerate(columns)}
+
+
 def column(waves, name):
     for key, values in waves.items():
         if key.lower() == name.lower():
@@ -63,6 +72,14 @@ def mean_between(time, value, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def release_time(time, signal, vdd):
+    """Time of the one fall of a power-down or hold signal."""
+    falls = crossings(time, signal, vdd / 2, rising=False)
+    if len(falls) != 1:
+        raise WaveError(f"power-down falls {len(falls)} times, expected once")
+    return float(falls[0])
 
 
 def first_after(times, start):

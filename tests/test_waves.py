@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pwm.waves import WaveError, crossings, mean_between, read_wrdata
+from pwm.waves import WaveError, crossings, mean_between, read_columns, read_wrdata, release_time
 
 
 def test_crossings_of_a_sine_fall_on_known_times():
@@ -46,3 +46,28 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(OSError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+# NAMED COLUMNS AND RELEASE
+
+def write_record(path, rows, header="time v(pd) v(node)"):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows) + "\n")
+
+
+def test_columns_are_named_in_the_order_written(tmp_path):
+    write_record(tmp_path / "run.txt", [(0, 1.8, 0.2), (1e-9, 0.0, 0.5)])
+    time, waves = read_columns(tmp_path / "run.txt", ["pd", "node"])
+    assert list(time) == [0, 1e-9]
+    assert list(waves["pd"]) == [1.8, 0.0] and list(waves["node"]) == [0.2, 0.5]
+    with pytest.raises(WaveError):
+        read_columns(tmp_path / "run.txt", ["pd"])
+
+
+def test_release_is_the_one_fall_of_power_down():
+    time = np.linspace(0, 10e-9, 101)
+    pd = np.where(time < 4e-9, 1.8, 0.0)
+    assert release_time(time, pd, 1.8) == pytest.approx(3.95e-9, abs=1e-12)
+    with pytest.raises(WaveError):
+        release_time(time, np.full_like(time, 1.8), 1.8)
+    with pytest.raises(WaveError):
+        release_time(time, np.where((time < 4e-9) | ((time > 6e-9) & (time < 8e-9)), 1.8, 0.0), 1.8)
