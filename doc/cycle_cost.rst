@@ -141,44 +141,54 @@ without bypass. None holds the figures, so a cycle still costs about 7.7 s of CP
 machine against the 3.0 s that the plan needs, and the whole-circuit cycles alone cost about
 5 CPU-hours against the 3.5 that CI may take in all.
 
-The clean-clone `.ci/run` of 0fc15cd took 6.37 CPU-hours and 70.9 min on 8 cores, against 8.27
-CPU-hours and 75.7 min for 0616215. Testbench by testbench (wall time of each run, which is its
-CPU time within a few per cent):
+The clean-clone `.ci/run` of 0fc15cd took 6.37 CPU-hours and 70.9 min on 8 cores, and that of
+4b2ac97, with the same figures, 6.35 CPU-hours and 69.7 min, against 8.27 CPU-hours and 75.7
+min for 0616215. Testbench by testbench (wall time of each run, which is its CPU time within a
+few per cent):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Testbench
      - 0616215 (h)
      - 0fc15cd (h)
+     - 4b2ac97 (h)
    * - wake, pulses and pulses_typ (now wake alone)
      - 5.7
      - 4.03
+     - 3.94
    * - relock
      - 0.6
      - 0.82
+     - 0.85
    * - pump
      - 0.6
      - 0.43
+     - 0.44
    * - taps
      - 0.4
      - 0.29
+     - 0.34
    * - reset
      - 0.2
+     - 0.22
      - 0.22
    * - model
      - 0.2
      - 0.18
+     - 0.21
    * - sleep
      - 0.2
      - 0.16
+     - 0.22
    * - planted faults
      - 0.25
+     - 0.20
      - 0.20
 
 The relock runs took longer than in 0616215 with the same cycles and transient settings, and the
 reset runs, seven cycles shorter, took about as long as before. Both ran while every core was
-busy, and the cause was not traced further. The wake runs
-cost 7.8 to 8.6 s a cycle by their own accounting (README, Run times), and set the length of the
-run at 59 to 64 min each.
+busy, and the cause was not traced further. The wake runs cost 7.5 to 8.6 s a cycle by their own
+accounting in the two runs (README, Run times), and set the length of the run at 57 to 64 min
+each.

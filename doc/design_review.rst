@@ -361,6 +361,6 @@ belong to the mode as well.
        profiled and the transient settings changed only where the convergence testbench shows
        them as accurate, a cheaper trim search, and every testbench's CPU recorded with the
        total and its two-core time.
-     - CPU time of each testbench in the README, ci_time and cycle_cost (both unmet, 6.37
+     - CPU time of each testbench in the README, ci_time and cycle_cost (both unmet, 6.35
        CPU-hours and about 8 s a cycle), notes on the cost of a clock cycle and on transient
        settings. No run was made on a two-core machine.

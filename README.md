@@ -34,7 +34,8 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 delay_line and replica_bias are drawn in Magic and every row below runs them extracted
 (capacitance only). The detector, pump, mux, combiner and top-level routes
 are still schematic with estimated wire loads. The figures come from one `.ci/run` on a clean
-clone of 0fc15cd with an empty HOME (`signoff run -j 8` on each configuration, every corner).
+clone of 4b2ac97 with an empty HOME (`signoff run -j 8` on each configuration, every corner),
+and the clean-clone run of 0fc15cd before it gave every figure the same to the printed digit.
 The voice rows and mux_spread come from the model, fitted from transistor runs of the same
 testbench. The logic rows come from Icarus and the stock OpenROAD flow. Every other row is a
 transistor figure. Every configuration ended SIGNOFF PASS in that run, and later commits change
@@ -124,7 +125,7 @@ What is open on the transistors:
   on transient settings).
 - At two crossings of the specification's ranges the bias poles exceed their 10 ns budget
   (corner_crossings, pending; note on the crossings).
-- A whole-circuit cycle costs about 8 s of CPU against the plan's 3.0 s, so CI takes 6.37
+- A whole-circuit cycle costs about 8 s of CPU against the plan's 3.0 s, so CI takes 6.35
   CPU-hours against 3.5 and cannot land on a two-core machine (cycle_cost and ci_time, pending;
   Run times below).
 - The supply-feedforward correction is not built yet (supply_feedforward, pending).
@@ -153,37 +154,37 @@ ref and fb skew, up and dn widths).
 ## Run times
 
 Every testbench runs on one thread, and `signoff run -j 8` runs eight at a time. The clean-clone
-`.ci/run` of 0fc15cd took 70.9 min on 8 cores and 6.37 CPU-hours (user and system time of
+`.ci/run` of 4b2ac97 took 69.7 min on 8 cores and 6.35 CPU-hours (user and system time of
 `.ci/run`, with nothing else running), against 8.27 CPU-hours and 75.7 min for 0616215 and
 about 9.8 CPU-hours and 95 min for dc1e504. The plan allows 3.5 CPU-hours (aim 3), 45 min on
 8 cores (aim 30) and 45 min for the longest run, and none of the three is met (ci_time and
-cycle_cost, pending). On two cores the same run would need about 3.2 hours (6.37 CPU-hours over
+cycle_cost, pending). On two cores the same run would need about 3.2 hours (6.35 CPU-hours over
 two, with the build, the unit tests and the drawn cells' checks, about 4 min in all, running
 alone), past the landing's 120 minutes. The times below are each run's wall time in that run,
 which is its CPU time within a few per cent.
 
 | Testbench | Form | Cycles of the whole circuit | Time a run | Runs | CPU in all |
 |---|---|---|---|---|---|
-| wake | command, whole circuit from the release of pd through the three frames, then the model fit | 435 | 58.6 to 63.7 min | 4 | 4.03 h |
-| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 23.4 to 26.0 min | 2 | 0.82 h |
-| pump | command, trim search, then detector, pump and buffer | none | 0.8 to 1.4 min | 4 corners and 20 samples | 0.43 h |
-| taps | command, trim search in the same session, then the tap outputs and the model's SNDR | none | 0.7 to 1.0 min | 20 samples at tt | 0.29 h |
-| reset | command, trim search then whole circuit | 33 | 3.1 to 3.8 min | 4 | 0.22 h |
-| model | command, trim search, then line, bias, mux and combiner for the fit | none | 2.5 to 3.0 min | 4 | 0.18 h |
-| sleep | command at 85 °C, trim search, whole circuit, then the logic's netlist held on transistors | 47 | 3.1 to 3.3 min | 3 | 0.16 h |
+| wake | command, whole circuit from the release of pd through the three frames, then the model fit | 435 | 56.5 to 61.9 min | 4 | 3.94 h |
+| relock | command, trim search, then a 2 µs clock gap in the whole circuit | 187 | 24.1 to 26.8 min | 2 | 0.85 h |
+| pump | command, trim search, then detector, pump and buffer | none | 0.8 to 1.4 min | 4 corners and 20 samples | 0.44 h |
+| taps | command, trim search in the same session, then the tap outputs and the model's SNDR | none | 0.8 to 1.4 min | 20 samples at tt | 0.34 h |
+| reset | command, trim search then whole circuit | 33 | 2.9 to 3.8 min | 4 | 0.22 h |
+| sleep | command at 85 °C, trim search, whole circuit, then the logic's netlist held on transistors | 47 | 4.2 to 4.4 min | 3 | 0.22 h |
+| model | command, trim search, then line, bias, mux and combiner for the fit | none | 3.2 to 3.3 min | 4 | 0.21 h |
 | planted faults | pump at 4 corners, model at 4 corners, logic | | 4.3 min wall | 9 | 0.20 h |
 | drawn cells | DRC, LVS and extraction of delay_line and replica_bias, and their rows | | 1.5 min wall | | 0.05 h |
-| flow | command, the stock OpenROAD flow and its reports | | 1.4 min | 1 | 0.02 h |
-| build | `make rtl layout`: the stock flow through routing, the model, the layouts | | 1.7 min | 1 | 0.03 h |
+| flow | command, the stock OpenROAD flow and its reports | | 2.1 min | 1 | 0.03 h |
+| build | `make rtl layout`: the stock flow through routing, the model, the layouts | | 2.0 min | 1 | 0.03 h |
 | logic | command, two Icarus testbenches | | 0.1 min | 1 | |
-| unit tests | pytest | | 25 s | 1 | |
+| unit tests | pytest | | 31 s | 1 | |
 
 The four wake runs start first and set the length of the run. The other testbenches filled the
-remaining threads and had ended 33 min into `signoff run` on signoff/tapline.toml, so for the
-last 30 min four cores stood idle. The planted faults followed the wake runs.
+remaining threads and had ended 36 min into `signoff run` on signoff/tapline.toml, so for the
+last 26 min four cores stood idle. The planted faults followed the wake runs.
 
 Nearly all of the time is whole-circuit cycles, and nearly all of a cycle is device evaluation.
-The wake run's own accounting (`rusage all` in its log) gives 7.8 to 8.6 s of CPU a cycle at
+The wake run's own accounting (`rusage all` in its log) gives 7.5 to 8.3 s of CPU a cycle at
 the four corners, 420 to 436 timepoints a cycle (2 to 3 % rejected) and 4.4 to 5.2 Newton
 iterations a timepoint, with three quarters of the time in loading the devices. The note on the
 cost of a clock cycle gives the profile of each transient setting and why

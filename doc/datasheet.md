@@ -12,7 +12,9 @@ Every figure below names its source: **extracted** (delay_line and replica_bias 
 and extracted with capacitance, the detector, pump, mux and combiner as schematic with estimated
 wire loads), **schematic**, **model** (the real-number model with parameters fitted from
 transistor runs at the same corner), or **estimate**. Unless a figure says otherwise it comes
-from the clean-clone `.ci/run` of 0fc15cd (`signoff run -j 8`), at the corners of the table below.
+from the clean-clone `.ci/run` of 4b2ac97 (`signoff run -j 8`), at the corners of the table below.
+The clean-clone run of 0fc15cd before it gave the same figures to the printed digit, and the
+plots are drawn from that run.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
