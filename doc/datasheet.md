@@ -30,7 +30,7 @@ plots are drawn from that run.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 25.6 MHz, 40 to 60 % duty |
 | rstb | input | logic reset, low active, asynchronous; clamps vctrl like pd |
-| pd | input | power-down, high while asleep, asynchronous, released through a two-flop synchroniser |
+| pd | input | power-down, high while asleep, asynchronous, released through a two-flop synchroniser; must be high, or rstb low, while the supply comes up (Frame timing) |
 | code[11:0] | input | width code c = 32·N + k, saturated to 32 … 4063 |
 | frame | output | high during the last cycle (127) of each frame |
 | pwm | output | one pulse a frame, c LSB wide plus a fixed offset |
@@ -40,7 +40,10 @@ plots are drawn from that run.
 The counter runs from 0 to 127. The code register loads `code` at the clock edge that ends
 cycle 127, which is the edge at which frame falls, so `code` must be stable from half a period
 before that edge (the setup that the flow's constraints give it). A code applied at any other
-time takes effect in the next frame.
+time takes effect in the next frame. pd must be high, or rstb low, while the supply comes up.
+The line locks to one period only when it starts from this clamp, at its shortest delay. If
+the detector is enabled with vctrl low, the line stays at its longest delay until pd or rstb
+is asserted.
 
 | Quantity | Value | Source |
 |---|---|---|
@@ -120,6 +123,10 @@ The model with the tap errors of the sample with the lowest SNDR (sample 5, 74.7
 | power-down, 85 °C, tt | 0.204 µA | 0.003 µA | 0.207 µA | 1 µA |
 | power-down, 85 °C, ss_hot (and ss_cold, the same corner at 85 °C) | 0.173 µA | 0.002 µA | 0.174 µA | 1 µA |
 | power-down, 85 °C, ff_cold | 0.264 µA | 0.021 µA | 0.285 µA | 1 µA |
+
+The power-down figures are taken with clk running. The kit cells inside the IP (clock gate,
+hold gate and output buffers) are simulated from the kit's netlist without junction areas, so
+these figures leave out part of the capacitance that the clock gate switches and read low.
 
 The control logic runs in ngspice through d_cosim, so the whole-circuit decks carry no current
 for it. Two figures stand in:
