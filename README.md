@@ -24,7 +24,7 @@ clk, t8, t24, pd, rstb, code ─► tapline_ctrl ─► windows, selects, enable
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 25.6 MHz, 40 to 60 % duty |
 | rstb | input | logic reset, low active, asynchronous; clamps vctrl like pd |
-| pd | input | power-down, high while asleep, asynchronous, released through a synchroniser; must be high, or rstb low, while the supply comes up: the line locks to one period only from this clamp, and if the detector is enabled with vctrl low the line stays at its longest delay until pd or rstb is asserted |
+| pd | input | power-down, high while asleep, asynchronous, released through a synchroniser; must be high, or rstb low, while the supply comes up, or the line can stay at its longest delay (datasheet, Frame timing) |
 | code[11:0] | input | width code c = 32·N + k, saturated to 32 … 4063, sampled at the first clock edge of a frame |
 | frame | output | high during the last cycle of a frame |
 | pwm | output | rises at the frame start and falls c LSB later plus a fixed offset |
@@ -54,7 +54,7 @@ and the main curves.
 | voice_sndr | taps.sndr_a_db, the model with each sample's tap errors | ≥ 66 dB | 74.77 (worst sample) | | | | model | met |
 | voice_stretch | taps.sndr_a_db, as voice_sndr | ≥ 72 dB | 74.77 (worst sample) | | | | model | met (stretch) |
 | battery_locked | wake.supply_ma over the ref and high frames | ≤ 0.25 mA | 0.160 | | | | extracted line and bias, 0.118 mA, with the routed logic's 0.042 mA estimated | met |
-| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.207 | 0.174 | | 0.285 | extracted line and bias, with the logic's netlist on transistors; ss_cold at 85 °C is ss_hot; taken with clk running, and the kit cells inside the IP (clock gate, hold gate, output buffers) come from the kit's netlist without junction areas, so the figure leaves out part of the capacitance that the clock gate switches and reads low | met |
+| battery_sleep | sleep.supply_ua at 85 °C | ≤ 1 µA | 0.207 | 0.174 | | 0.285 | extracted line and bias, with the logic's netlist on transistors; ss_cold at 85 °C is ss_hot; taken with clk running, with the kit cells inside the IP from the kit's netlist without junction areas, so it reads low (datasheet, Supply current) | met |
 | model_agree | wake.model_error_lsb | ≤ 0.2 LSB | 0.077 | 0.070 | 0.138 | 0.039 | model against extracted line and bias | met |
 | mux_spread | model.mux_spread_lsb | ≤ 0.1 LSB | 0.017 | 0.009 | 0.012 | 0.031 | model fit, extracted line and bias | met |
 | reset_restarts_short | reset.start_delay_ratio | ≤ 0.8 T | 0.392 | 0.557 | 0.611 | 0.299 | extracted line and bias | met |
